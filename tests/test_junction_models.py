@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# test_junction_models.py    well junction cards from the kit
+# ------------------------------------------------------------------------------
+
+import importlib.util
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("junction_models", "cells/junction_models.py")
+junction_models = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(junction_models)
+
+KIT = """
+.subckt  sky130_fd_pr__model__parasitic__diode_pw2dn a c mult=1
++ area=1 perim=1
+Dx a c diodeint area = {area} pj = {perim}
+.model diodeint d
++ level = 3
+* comment inside the card
++ js = 1.4693e-017
++ rs = {900*1e-12}
++ n = 1.0791
+.ends sky130_fd_pr__model__parasitic__diode_pw2dn
+"""
+
+
+def test_the_card_keeps_all_but_rs():
+    text = junction_models.card(KIT, "pw2dn")
+    assert ".model patchwell_pw2dn d" in text
+    assert "js = 1.4693e-017" in text and "n = 1.0791" in text and "level = 3" in text
+    assert "rs" not in text.replace("p-well", "")
+
+
+def test_a_missing_junction_or_rs_fails():
+    with pytest.raises(ValueError):
+        junction_models.card(KIT, "ps2dn")
+    with pytest.raises(ValueError):
+        junction_models.card(KIT.replace("+ rs = {900*1e-12}\n", ""), "pw2dn")
