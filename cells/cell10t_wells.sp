@@ -1,0 +1,82 @@
+* ------------------------------------------------------------------------------
+* cell10t_wells.sp    well junctions and vertical bipolars of one cell
+* ------------------------------------------------------------------------------
+* Areas are one cell's share of an estimated drawn row, 5.0 um along the word
+* lines by 13.0 um along the bitlines. Perimeters count the two long edges of
+* each well stripe. Never give the kit's parasitic diodes a zero area: their
+* series resistance scales as 1/area and then cuts off the sidewall as well.
+*
+* Estimated drawn cell (um)
+*   WWL p-well, MN1 to MN4          5.0 x 2.6
+*   WL p-well, MN5 and MN6          5.0 x 2.4
+*   deep n-well share               5.0 x 7.0
+*   substrate gap, MN7 and MN8      5.0 x 4.5
+*   WWLB n-well, MP1 and MP2        5.0 x 1.5
+
+.subckt cell10t_wells WL WWL WWLB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Well junctions
+* ------------------------------------------------------------------------------
+* p-wells to deep n-well, reverse or zero biased in every mode
+XWWLWELL  WWL DNW  sky130_fd_pr__model__parasitic__diode_pw2dn area=13.0 perim=10.0
+XWLWELL   WL  DNW  sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=10.0
+
+* substrate to deep n-well and to the WWLB n-well
+XDNWSUB   VSS DNW  sky130_fd_pr__model__parasitic__diode_ps2dn area=35.0 perim=10.0
+XNWELLSUB VSS WWLB sky130_fd_pr__model__parasitic__diode_pd2nw area=7.5  perim=10.0
+
+* Deep n-well tie: one square of n-well between the cell's VDD tap and its
+* share of the deep n-well. It also keeps the diodes' milliohm series
+* resistance off an ideal VDD source, where the transient cannot settle the
+* source current.
+RDNW      DNW VDD  rnwell l=1.5 w=1.5
+
+* ------------------------------------------------------------------------------
+* Vertical bipolars
+* ------------------------------------------------------------------------------
+* Scaled from the kit's npn_05v5 (1 x 1 um emitter) and pnp_05v5 (0.68 x 0.68
+* um) at nominal process, with no junction capacitance because the diodes
+* above and the MOS junctions carry it.
+*
+* NPN: emitter the n+ sources of MN1 and MN2 (2 x 0.84 x 0.29 = 0.487 um2),
+* base the WWL p-well, collector the deep n-well. On while WWL is high.
+QNPN DNW WWL  VSS cell10t_wells_npn
+.model cell10t_wells_npn npn
++ is  = 1.9524e-18  bf  = 38.69     nf  = 1.0394    vaf = 100
++ ise = 1.6052e-16  ne  = 1.792     ikf = 4.081e-4
++ br  = 1           nr  = 0.8976    ikr = 1.792e-7
++ xti = 1.0713      eg  = 1.188     xtb = 0         tnom = 30
+
+* PNP: emitter the p+ sources of MP1 and MP2 (2 x 0.42 x 0.29 = 0.244 um2),
+* base the WWLB n-well, collector the substrate. On while WWLB is low.
+QPNP VSS WWLB VDD cell10t_wells_pnp
+.model cell10t_wells_pnp pnp
++ is  = 7.373e-19   bf  = 18.41     nf  = 1.028     vaf = 152.06
++ ise = 5.001e-17   ne  = 1.6444    ikf = 1.741e-5
++ br  = 0.2675      nr  = 1         ikr = 2.265e-4  var = 4.3
++ xti = 1.1         eg  = 1.2       xtb = 2.2132    tnom = 30
+
+* ------------------------------------------------------------------------------
+* Emitters this view cannot reach
+* ------------------------------------------------------------------------------
+* Collector current per um2 of emitter at a base-emitter bias of VDD, from
+* the cards above: 1.40 uA at ff 70 C 0.65 V, 54 nA at sf 70 C 0.55 V,
+* 12.4 nA at tt 27 C 0.60 V and 0.14 nA at ss 0 C 0.55 V. The bounds below
+* are at ff 70 C 0.65 V, for as long as the word line concerned is high.
+*
+*   NPN into QMID or QBMID at 0 V from the WL p-well (0.487 um2), read or
+*   write: 0.68 uA a cell, sunk by MN7 or MN8 and never drawn from a bitline.
+*   The MOS junction current modelled at the same node is 1.9 uA.
+*
+*   NPN into a bitline held low by the write driver (0.487 um2): 0.68 uA a
+*   column, added to the driver's current.
+*
+*   NPN into the low storage node and its QMID from the WWL p-well during a
+*   write (MN1 drain and both ends of MN3, 1.22 um2): 1.7 uA a cell, which
+*   helps the pull-down.
+*
+*   PNP out of the high storage node through the MP drain (0.122 um2) during
+*   a write: 0.18 uA a cell, against 3.85 uA from the forward-biased pull-up.
+
+.ends cell10t_wells

@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# gen_array.py    types out the array and the flat tile
+# ------------------------------------------------------------------------------
+# Run from the project root: python3 cells/gen_array.py
+
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+ROWS    = 16
+COLUMNS = 16
+TILE    = 4
+
+# ------------------------------------------------------------------------------
+# Wire estimate
+# ------------------------------------------------------------------------------
+# The cell is about 5.0 um wide along the word lines and 13.0 um tall along
+# the bitlines (see cell10t_wells.sp for the stack of wells). Minimum-width
+# metal with its neighbours and the crossing lines comes to about 0.15 fF/um.
+# The metal resistance (under 150 ohm end to end) is left out.
+
+PITCH_ROW_UM    = 5.0
+PITCH_COLUMN_UM = 13.0
+WIRE_FF_PER_UM  = 0.15
+
+BITLINE_FF  = ROWS * PITCH_COLUMN_UM * WIRE_FF_PER_UM
+WORDLINE_FF = COLUMNS * PITCH_ROW_UM * WIRE_FF_PER_UM
+
+CELL_PORTS  = ["BL", "BLB", "WL", "WWL", "WWLB", "VDD", "VSS"]
+WELLS_PORTS = ["WL", "WWL", "WWLB", "VDD", "VSS"]
+
+RULE = "* " + "-" * 78
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading a cell
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Joins continuation lines and drops comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        line = re.sub(r"\s*=\s*", "=", line)
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckt(path, name):
+    with open(path) as handle:
+        lines = logical_lines(handle.read())
+    body, ports, inside = [], None, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise NetlistError(f"{path}: no complete .subckt {name}")
+
+
+def split_element(words):
+    """Name, nodes, model and parameters of one element line."""
+    name = words[0]
+    kind = name[0].upper()
+    plain = [word for word in words[1:] if "=" not in word]
+    params = [word for word in words[1:] if "=" in word]
+    if kind == "X":
+        nodes, model = plain[:-1], plain[-1]
+    elif kind in "RCD":
+        nodes, model = plain[:2], " ".join(plain[2:])
+    elif kind == "Q":
+        nodes, model = plain[:3], plain[3]
+    else:
+        raise NetlistError(f"{name}: element kind {kind} is not handled")
+    return name, nodes, model, params
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def banner(filename, description):
+    return [RULE, f"* {filename}    {description}", RULE,
+            "* Typed out by cells/gen_array.py; regenerate it, never edit it."]
+
+
+def bus(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+def port_list(rows, columns, with_bitlines=True):
+    ports = []
+    if with_bitlines:
+        ports += bus("BL", columns) + bus("BLB", columns)
+    ports += bus("WL", rows) + bus("WWL", rows) + bus("WWLB", rows)
+    return ports + ["VDD", "VSS"]
+
+
+def continued(head, words, width=79):
+    lines, line = [], head
+    for word in words:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return lines
+
+
+def cell_nets(row, column):
+    return {"BL": f"BL{column}", "BLB": f"BLB{column}", "WL": f"WL{row}",
+            "WWL": f"WWL{row}", "WWLB": f"WWLB{row}", "VDD": "VDD", "VSS": "VSS"}
+
+
+def flatten(ports, body, row, column, models):
+    """One cell's elements with ports mapped and inner nets and names tagged."""
+    nets = cell_nets(row, column)
+    tag = f"R{row}C{column}"
+    lines = []
+    for words in body:
+        if words[0].lower() == ".model":
+            continue
+        name, nodes, model, params = split_element(words)
+        mapped = [nets[node] if node in ports else f"{tag}_{node}" for node in nodes]
+        model = models.get(model, model)
+        lines.append(" ".join([f"{name[0]}{tag}_{name[1:]}"] + mapped + [model] + params))
+    return lines
+
+
+def local_models(body, prefix, old_prefix):
+    """Model cards of a cell renamed for the flat file, and the renaming."""
+    cards, names = [], {}
+    for words in body:
+        if words[0].lower() != ".model":
+            continue
+        old = words[1]
+        new = prefix + old[len(old_prefix):] if old.startswith(old_prefix) else f"{prefix}_{old}"
+        names[old] = new
+        cards += continued(f".model {new} {words[2]}", words[3:])
+    return cards, names
+
+
+def check_ports(path, ports, expected):
+    if ports != expected:
+        raise NetlistError(f"{path}: ports {' '.join(ports)}, expected {' '.join(expected)}")
+
+
+def write(path, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+
+def array_lines():
+    lines = banner("array16x16.sp", "16 x 16 cells with wells and wire")
+    lines += [f"* Wire: cell pitch {PITCH_ROW_UM} um along the word lines and "
+              f"{PITCH_COLUMN_UM} um along the", f"* bitlines at {WIRE_FF_PER_UM} fF/um, so "
+              f"{BITLINE_FF:.1f} fF a bitline and {WORDLINE_FF:.1f} fF a row line.", ""]
+    lines += continued(".subckt array16x16", port_list(ROWS, COLUMNS))
+    lines += ["", RULE, "* Cells", RULE]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            nets = cell_nets(row, column)
+            cell = " ".join(nets[port] for port in CELL_PORTS)
+            wells = " ".join(nets[port] for port in WELLS_PORTS)
+            lines.append(f"XCELL_R{row}C{column} {cell} cell10t")
+            lines.append(f"XWELLS_R{row}C{column} {wells} cell10t_wells")
+        lines.append("")
+    lines += [RULE, "* Wire", RULE]
+    for column in range(COLUMNS):
+        for name in ("BL", "BLB"):
+            lines.append(f"C{name}{column} {name}{column} VSS {BITLINE_FF:.1f}f")
+    for row in range(ROWS):
+        for name in ("WL", "WWL", "WWLB"):
+            lines.append(f"C{name}{row} {name}{row} VSS {WORDLINE_FF:.1f}f")
+    lines += ["", ".ends array16x16"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Flat tile and its wells
+# ------------------------------------------------------------------------------
+
+def tile_lines(ports, body):
+    lines = banner("tile4x4.sp", "flat 4 x 4 cells, the LVS view")
+    lines += ["* Devices and their sizes are those of cell10t. Inner nets carry the",
+              "* cell's row and column (R0C0_Q).", ""]
+    lines += continued(".subckt tile4x4", port_list(TILE, TILE))
+    for row in range(TILE):
+        for column in range(TILE):
+            lines += ["", f"* row {row}, column {column}"]
+            lines += flatten(ports, body, row, column, {})
+    lines += ["", ".ends tile4x4"]
+    return lines
+
+
+def tile_wells_lines(ports, body):
+    cards, models = local_models(body, "tile4x4_wells", "cell10t_wells")
+    lines = banner("tile4x4_wells.sp", "flat wells views of the 4 x 4 tile")
+    lines += ["* Junction areas and bipolar cards are those of cell10t_wells.", ""]
+    lines += continued(".subckt tile4x4_wells", port_list(TILE, TILE, with_bitlines=False))
+    lines += [""] + cards
+    for row in range(TILE):
+        for column in range(TILE):
+            lines += ["", f"* row {row}, column {column}"]
+            lines += flatten(ports, body, row, column, models)
+    lines += ["", ".ends tile4x4_wells"]
+    return lines
+
+
+def main():
+    cell_path = os.path.join(HERE, "cell10t.sp")
+    wells_path = os.path.join(HERE, "cell10t_wells.sp")
+    try:
+        cell_ports, cell_body = read_subckt(cell_path, "cell10t")
+        wells_ports, wells_body = read_subckt(wells_path, "cell10t_wells")
+        check_ports(cell_path, cell_ports, CELL_PORTS)
+        check_ports(wells_path, wells_ports, WELLS_PORTS)
+        outputs = {
+            "array16x16.sp": array_lines(),
+            "tile4x4.sp": tile_lines(cell_ports, cell_body),
+            "tile4x4_wells.sp": tile_wells_lines(wells_ports, wells_body),
+        }
+    except NetlistError as error:
+        print(f"gen_array: {error}", file=sys.stderr)
+        return 1
+    for filename, lines in outputs.items():
+        write(os.path.join(HERE, filename), lines)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# junction_models.py    well junction cards without series resistance
+# ------------------------------------------------------------------------------
+# The kit's well diodes carry rs = 900e-12 ohm, scaled down again by the
+# instance area. ngspice then resolves their current only to about 1 uA
+# (a few 1e-17 V across 1e-10 ohm), which swamps the macro's hold current.
+# These cards are the kit's own, read from the kit at build time, with rs
+# removed and renamed so that they cannot shadow the kit's.
+
+import argparse
+import os
+import re
+from pathlib import Path
+
+KIT_FILE = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
+JUNCTIONS = {
+    "pw2dn": "p-well to deep n-well",
+    "ps2dn": "substrate to deep n-well",
+    "pd2nw": "p+ or p-well to n-well",
+}
+
+
+def card(text, junction):
+    """The .model card inside the kit's parasitic diode subcircuit, renamed, without rs."""
+    body = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__model__parasitic__diode_{junction}\s.*?^\.ends", text)
+    if not body:
+        raise ValueError(f"the kit has no parasitic diode {junction}")
+    model = re.search(r"(?ms)^\.model\s+\S+\s+d\s*\n(.*?)(?=^\.ends)", body.group(0))
+    if not model:
+        raise ValueError(f"the kit's diode {junction} has no .model card")
+    lines = [line for line in model.group(1).splitlines() if line.startswith("+")]
+    kept = [line for line in lines if not re.match(r"\+\s*rs\s*=", line)]
+    if len(kept) != len(lines) - 1:
+        raise ValueError(f"the kit's diode {junction} has no single rs line to remove")
+    return "\n".join([f"* {JUNCTIONS[junction]}", f".model patchwell_{junction} d", *kept])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Type out the project's well junction cards from the kit's.")
+    parser.add_argument("--out", default="build/models/junctions.spice")
+    options = parser.parse_args()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_FILE)
+    text = kit.read_text()
+    cards = [card(text, junction) for junction in JUNCTIONS]
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* junctions.spice, typed out by cells/{Path(__file__).name} from the kit's {KIT_FILE}\n"
+                   + "\n\n".join(cards) + "\n")
+
+
+if __name__ == "__main__":
+    main()
