@@ -1,0 +1,127 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings and where they stand
+.. ----------------------------------------------------------------------------
+
+==============================
+patchwell-sram design review
+==============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit existed, and a second reading of the
+plan and the specification added four cases (C1 to C4). Each finding below has
+the case that fails, its severity, the fix, the test or run that covers it, and
+its state in this release. A state of *open* names what is still missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Address and word-line enables launched on one edge, so the previous row
+       is written with the next word's data
+     - serious
+     - Capture at h0 with precharge released, word lines from h1
+     - ``macro`` in address order at every corner; ``column`` writes row 1,
+       row 2 with the complement, reads row 1
+     - STATE_R1
+   * - R2
+     - Skewed corners at the wrong temperatures, so the worst write and read
+       (slow NMOS, cold) were never run
+     - serious
+     - fs at 0 C and sf at 70 C, both at 0.55 V
+     - ``pattern`` and ``hold_snm`` at all five corners
+     - STATE_R2
+   * - R3
+     - Minimum devices carry about 55 mV of threshold sigma, which the margins
+       ignored
+     - serious
+     - Cell core and sense pair sized from the kit's sigma (mismatch table)
+     - ``hold_snm`` (50 samples), ``sa_offset`` (40 samples)
+     - STATE_R3
+   * - R4
+     - Column bench without the sequencer, bridges, buffers and decoder
+     - serious
+     - Column bench holds the whole read path and 16 columns of enable load
+     - ``read_access`` at ss, with ``split_mv``
+     - STATE_R4
+   * - R5
+     - One tile netlist cannot serve both LVS and simulation of the wells
+     - serious
+     - Transistor-only ``cell10t`` and ``tile4x4``, with ``cell10t_wells``
+       and ``tile4x4_wells`` beside them in every bench
+     - ``tests/test_wells_views.py``; tile DRC and LVS
+     - STATE_R5
+   * - R6
+     - DTMOS and swapped bodies run 0.55 to 0.65 V of forward bias, beyond the
+       models' fitted 0.3 V
+     - serious
+     - Sizing sweeps extend to 0.65 V and mark the extrapolated rows
+     - gm/ID table; a run at fs, 0 C with NMOS forward bias limited to 0.3 V
+     - STATE_R6
+   * - R7
+     - The kit's 1 um\ :sup:`2` bipolar test structures overload the word lines
+     - serious
+     - Project model cards scaled to the drawn emitters, no junction
+       capacitance
+     - ``power`` at tt and ``hold`` at ff with the wells views
+     - STATE_R7
+   * - R8
+     - Array runs could exceed the bench time-out
+     - serious
+     - CPU time measured on a four-access run, explicit TMAX, saved nets only
+     - CPU time record in the datasheet
+     - STATE_R8
+   * - R9
+     - An 80 MHz sequencer on 1.8 V would outspend the macro
+     - serious
+     - 40 MHz on both edges, static, on the digital rail
+     - ``flow`` power figure
+     - STATE_R9
+   * - R10
+     - An LVT read driver raises hold leakage
+     - minor
+     - Flavour of MN7 and MN8 chosen by read current against hold leakage
+     - ``hold_current`` at ff
+     - STATE_R10
+   * - R11
+     - XSPICE bridge defaults of 1 ns eat the read budget
+     - minor
+     - Explicit bridge delays and edges
+     - ``read_access`` at ss
+     - STATE_R11
+   * - C1
+     - With CS held high the sequencer restarts at 100 ns and leaves 12.5 ns
+       of precharge
+     - serious
+     - Sequencer busy until h15, precharge from h7 to the next h0
+     - ``macro`` and ``column`` hold CS high through back-to-back accesses
+     - STATE_C1
+   * - C2
+     - The read-current floor ignores cell mismatch
+     - serious
+     - MN5 to MN8 sized so that a 3.5 sigma slow read path clears the sense
+       amplifier's worst offset
+     - ``iread`` with 50 samples at ss and fs (row ``read_split``)
+     - STATE_C2
+   * - C3
+     - A checkerboard passes with A[3:1] dead or two rows open
+     - serious
+     - The macro run follows the checkerboard with a distinct word at every
+       address and reads all 16 back
+     - ``macro``
+     - STATE_C3
+   * - C4
+     - The macro never has to overwrite a stored bit
+     - serious
+     - Every cell starts at the complement of its first written bit, checked
+       before the first write
+     - ``macro`` at every corner
+     - STATE_C4
