@@ -36,6 +36,7 @@ VFQ    FQ   0    0
 RFQ    XCELL.Q  FQ  1e15
 
 .control
+set num_threads=1
 set wr_singlescale
 set top = $&vtop
 

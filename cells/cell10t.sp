@@ -12,8 +12,8 @@
 * Storage inverters
 * ------------------------------------------------------------------------------
 * pull-up 0.42/0.75 LVT: 377 nA FBB at ss 0 C lifts the low node to 0.9 VDD
-* 18.7 ns after WWL, and 1.05 uA at fs 0 C in hold still leaves 124 mV of SNM;
-* Vth sigma 19.4 mV
+* 16.9 ns after WWL (bitline pulled low through 2 kohm onto 40 fF), and
+* 1.05 uA at fs 0 C in hold still leaves 124 mV of SNM; Vth sigma 19.4 mV
 XMP1 Q     QB  VDD WWLB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMP2 QB    Q   VDD WWLB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -25,27 +25,33 @@ XMN2 QB    Q   VSS WWL  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.30 as=0.2436 ad=0
 * ------------------------------------------------------------------------------
 * Write access, DTMOS on WWL
 * ------------------------------------------------------------------------------
-* 1.26/0.35 LVT: 3.85 uA FBB at fs 0 C, write margin at fs 150 mV against
-* 28 mV for nfet_01v8
+* 1.68/0.35 LVT: the MN5 and MN3 stack sinks 2.54 uA FBB at fs 0 C, and the
+* write margin at fs 0 C is 342 mV. With MN3 to MN6 at 1.26/0.35 these are
+* 1.75 uA and 141 mV, and with nfet_01v8 for MN3 and MN4 the margin is 43 mV
 XMN3 QMID  WWL Q   WWL  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMN4 QBMID WWL QB  WWL  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * ------------------------------------------------------------------------------
 * Bitline access, DTMOS on WL
 * ------------------------------------------------------------------------------
-* 1.26/0.35 LVT: write margin at fs 150 mV against 39 mV for nfet_01v8;
-* off, 18 pA from a bitline at ff 70 C 0.65 V
+* 1.68/0.35 LVT: write margin at fs 0 C 342 mV against 65 mV with nfet_01v8
+* for MN5 and MN6 (6 mV with nfet_01v8 for MN3 to MN6); off, 25 pA from a
+* bitline at ff 70 C 0.65 V (18 pA at 1.26/0.35)
 XMN5 BL    WL  QMID  WL  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMN6 BLB   WL  QBMID WL  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * ------------------------------------------------------------------------------
 * Read drivers, body on the substrate
 * ------------------------------------------------------------------------------
-* 1.0/0.50 LVT: cell read current 274 nA at ss 0 C and 216 nA at fs 0 C.
-* nfet_01v8 of the same size gives 27 and 17.5 nA, and still 136 nA at fs
-* when 5 um wide. Hold leakage at ff 70 C 0.65 V is 1.697 nA a cell with LVT
-* and 1.691 nA with nfet_01v8, so the LVT read stack costs 6 pA.
-XMN7 QMID  QB  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMN8 QBMID Q   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1.68/0.50 LVT: cell read current 535 nA at ss 0 C and 421 nA at fs 0 C.
+* Over 50 mismatch samples the 18 ns split on 40 fF is 190 mV mean and 24 mV
+* sigma at fs, 118 mV at mean - 3 sigma; 1.0/0.50 gave 43 mV, below the
+* 50 mV floor. The wider driver fights QB rising while Q is still high, so
+* the write at ss takes 16.9 ns against 14.6 ns at 1.0/0.50.
+* nfet_01v8 at 1.68/0.50 gives 50 and 34 nA, and still 137 nA at fs when
+* 5 um wide. Hold leakage at ff 70 C 0.65 V is 1.717 nA a cell with LVT and
+* 1.705 nA with nfet_01v8, so the LVT read stack costs 12 pA.
+XMN7 QMID  QB  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMN8 QBMID Q   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 .ends cell10t

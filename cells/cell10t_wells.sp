@@ -3,8 +3,10 @@
 * ------------------------------------------------------------------------------
 * Areas are one cell's share of an estimated drawn row, 5.0 um along the word
 * lines by 13.0 um along the bitlines. Perimeters count the two long edges of
-* each well stripe. Never give the kit's parasitic diodes a zero area: their
-* series resistance scales as 1/area and then cuts off the sidewall as well.
+* each well stripe. The junctions use the kit's diode cards without their
+* series resistance (patchwell_*, typed out by cells/junction_models.py),
+* because the kit's 900 ohm um2 over a few um2 left a near-zero resistor that
+* made the transient report microamperes of false well current.
 *
 * Estimated drawn cell (um)
 *   WWL p-well, MN1 to MN4          5.0 x 2.6
@@ -19,17 +21,15 @@
 * Well junctions
 * ------------------------------------------------------------------------------
 * p-wells to deep n-well, reverse or zero biased in every mode
-XWWLWELL  WWL DNW  sky130_fd_pr__model__parasitic__diode_pw2dn area=13.0 perim=10.0
-XWLWELL   WL  DNW  sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=10.0
+DWWLWELL  WWL DNW  patchwell_pw2dn area=13.0 pj=10.0
+DWLWELL   WL  DNW  patchwell_pw2dn area=12.0 pj=10.0
 
 * substrate to deep n-well and to the WWLB n-well
-XDNWSUB   VSS DNW  sky130_fd_pr__model__parasitic__diode_ps2dn area=35.0 perim=10.0
-XNWELLSUB VSS WWLB sky130_fd_pr__model__parasitic__diode_pd2nw area=7.5  perim=10.0
+DDNWSUB   VSS DNW  patchwell_ps2dn area=35.0 pj=10.0
+DNWELLSUB VSS WWLB patchwell_pd2nw area=7.5  pj=10.0
 
-* Deep n-well tie: one square of n-well between the cell's VDD tap and its
-* share of the deep n-well. It also keeps the diodes' milliohm series
-* resistance off an ideal VDD source, where the transient cannot settle the
-* source current.
+* Deep n-well tie, one square of n-well between the cell's VDD tap and its
+* share of the deep n-well
 RDNW      DNW VDD  rnwell l=1.5 w=1.5
 
 * ------------------------------------------------------------------------------

@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------
 # gen_array.py    types out the array and the flat tile
 # ------------------------------------------------------------------------------
-# Run from the project root: python3 cells/gen_array.py
+# python3 cells/gen_array.py [--out DIR], by default into cells/
 
+import argparse
 import os
 import re
 import sys
@@ -230,6 +231,9 @@ def tile_wells_lines(ports, body):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="type out the array and the tile")
+    parser.add_argument("--out", default=HERE, help="folder for the netlists")
+    out = parser.parse_args().out
     cell_path = os.path.join(HERE, "cell10t.sp")
     wells_path = os.path.join(HERE, "cell10t_wells.sp")
     try:
@@ -245,8 +249,9 @@ def main():
     except NetlistError as error:
         print(f"gen_array: {error}", file=sys.stderr)
         return 1
+    os.makedirs(out, exist_ok=True)
     for filename, lines in outputs.items():
-        write(os.path.join(HERE, filename), lines)
+        write(os.path.join(out, filename), lines)
     return 0
 
 

@@ -17,8 +17,8 @@ XR0C0_MN3 R0C0_QMID WWL0 R0C0_Q WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR0C0_MN4 R0C0_QBMID WWL0 R0C0_QB WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C0_MN5 BL0 WL0 R0C0_QMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C0_MN6 BLB0 WL0 R0C0_QBMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR0C0_MN7 R0C0_QMID R0C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR0C0_MN8 R0C0_QBMID R0C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR0C0_MN7 R0C0_QMID R0C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR0C0_MN8 R0C0_QBMID R0C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 0, column 1
 XR0C1_MP1 R0C1_Q R0C1_QB VDD WWLB0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -29,8 +29,8 @@ XR0C1_MN3 R0C1_QMID WWL0 R0C1_Q WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR0C1_MN4 R0C1_QBMID WWL0 R0C1_QB WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C1_MN5 BL1 WL0 R0C1_QMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C1_MN6 BLB1 WL0 R0C1_QBMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR0C1_MN7 R0C1_QMID R0C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR0C1_MN8 R0C1_QBMID R0C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR0C1_MN7 R0C1_QMID R0C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR0C1_MN8 R0C1_QBMID R0C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 0, column 2
 XR0C2_MP1 R0C2_Q R0C2_QB VDD WWLB0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -41,8 +41,8 @@ XR0C2_MN3 R0C2_QMID WWL0 R0C2_Q WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR0C2_MN4 R0C2_QBMID WWL0 R0C2_QB WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C2_MN5 BL2 WL0 R0C2_QMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C2_MN6 BLB2 WL0 R0C2_QBMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR0C2_MN7 R0C2_QMID R0C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR0C2_MN8 R0C2_QBMID R0C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR0C2_MN7 R0C2_QMID R0C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR0C2_MN8 R0C2_QBMID R0C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 0, column 3
 XR0C3_MP1 R0C3_Q R0C3_QB VDD WWLB0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -53,8 +53,8 @@ XR0C3_MN3 R0C3_QMID WWL0 R0C3_Q WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR0C3_MN4 R0C3_QBMID WWL0 R0C3_QB WWL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C3_MN5 BL3 WL0 R0C3_QMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR0C3_MN6 BLB3 WL0 R0C3_QBMID WL0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR0C3_MN7 R0C3_QMID R0C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR0C3_MN8 R0C3_QBMID R0C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR0C3_MN7 R0C3_QMID R0C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR0C3_MN8 R0C3_QBMID R0C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 1, column 0
 XR1C0_MP1 R1C0_Q R1C0_QB VDD WWLB1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -65,8 +65,8 @@ XR1C0_MN3 R1C0_QMID WWL1 R1C0_Q WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR1C0_MN4 R1C0_QBMID WWL1 R1C0_QB WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C0_MN5 BL0 WL1 R1C0_QMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C0_MN6 BLB0 WL1 R1C0_QBMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR1C0_MN7 R1C0_QMID R1C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR1C0_MN8 R1C0_QBMID R1C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR1C0_MN7 R1C0_QMID R1C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR1C0_MN8 R1C0_QBMID R1C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 1, column 1
 XR1C1_MP1 R1C1_Q R1C1_QB VDD WWLB1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -77,8 +77,8 @@ XR1C1_MN3 R1C1_QMID WWL1 R1C1_Q WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR1C1_MN4 R1C1_QBMID WWL1 R1C1_QB WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C1_MN5 BL1 WL1 R1C1_QMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C1_MN6 BLB1 WL1 R1C1_QBMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR1C1_MN7 R1C1_QMID R1C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR1C1_MN8 R1C1_QBMID R1C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR1C1_MN7 R1C1_QMID R1C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR1C1_MN8 R1C1_QBMID R1C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 1, column 2
 XR1C2_MP1 R1C2_Q R1C2_QB VDD WWLB1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -89,8 +89,8 @@ XR1C2_MN3 R1C2_QMID WWL1 R1C2_Q WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR1C2_MN4 R1C2_QBMID WWL1 R1C2_QB WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C2_MN5 BL2 WL1 R1C2_QMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C2_MN6 BLB2 WL1 R1C2_QBMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR1C2_MN7 R1C2_QMID R1C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR1C2_MN8 R1C2_QBMID R1C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR1C2_MN7 R1C2_QMID R1C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR1C2_MN8 R1C2_QBMID R1C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 1, column 3
 XR1C3_MP1 R1C3_Q R1C3_QB VDD WWLB1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -101,8 +101,8 @@ XR1C3_MN3 R1C3_QMID WWL1 R1C3_Q WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR1C3_MN4 R1C3_QBMID WWL1 R1C3_QB WWL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C3_MN5 BL3 WL1 R1C3_QMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR1C3_MN6 BLB3 WL1 R1C3_QBMID WL1 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR1C3_MN7 R1C3_QMID R1C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR1C3_MN8 R1C3_QBMID R1C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR1C3_MN7 R1C3_QMID R1C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR1C3_MN8 R1C3_QBMID R1C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 2, column 0
 XR2C0_MP1 R2C0_Q R2C0_QB VDD WWLB2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -113,8 +113,8 @@ XR2C0_MN3 R2C0_QMID WWL2 R2C0_Q WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR2C0_MN4 R2C0_QBMID WWL2 R2C0_QB WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C0_MN5 BL0 WL2 R2C0_QMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C0_MN6 BLB0 WL2 R2C0_QBMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR2C0_MN7 R2C0_QMID R2C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR2C0_MN8 R2C0_QBMID R2C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR2C0_MN7 R2C0_QMID R2C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR2C0_MN8 R2C0_QBMID R2C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 2, column 1
 XR2C1_MP1 R2C1_Q R2C1_QB VDD WWLB2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -125,8 +125,8 @@ XR2C1_MN3 R2C1_QMID WWL2 R2C1_Q WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR2C1_MN4 R2C1_QBMID WWL2 R2C1_QB WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C1_MN5 BL1 WL2 R2C1_QMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C1_MN6 BLB1 WL2 R2C1_QBMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR2C1_MN7 R2C1_QMID R2C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR2C1_MN8 R2C1_QBMID R2C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR2C1_MN7 R2C1_QMID R2C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR2C1_MN8 R2C1_QBMID R2C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 2, column 2
 XR2C2_MP1 R2C2_Q R2C2_QB VDD WWLB2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -137,8 +137,8 @@ XR2C2_MN3 R2C2_QMID WWL2 R2C2_Q WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR2C2_MN4 R2C2_QBMID WWL2 R2C2_QB WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C2_MN5 BL2 WL2 R2C2_QMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C2_MN6 BLB2 WL2 R2C2_QBMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR2C2_MN7 R2C2_QMID R2C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR2C2_MN8 R2C2_QBMID R2C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR2C2_MN7 R2C2_QMID R2C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR2C2_MN8 R2C2_QBMID R2C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 2, column 3
 XR2C3_MP1 R2C3_Q R2C3_QB VDD WWLB2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -149,8 +149,8 @@ XR2C3_MN3 R2C3_QMID WWL2 R2C3_Q WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR2C3_MN4 R2C3_QBMID WWL2 R2C3_QB WWL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C3_MN5 BL3 WL2 R2C3_QMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR2C3_MN6 BLB3 WL2 R2C3_QBMID WL2 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR2C3_MN7 R2C3_QMID R2C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR2C3_MN8 R2C3_QBMID R2C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR2C3_MN7 R2C3_QMID R2C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR2C3_MN8 R2C3_QBMID R2C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 3, column 0
 XR3C0_MP1 R3C0_Q R3C0_QB VDD WWLB3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -161,8 +161,8 @@ XR3C0_MN3 R3C0_QMID WWL3 R3C0_Q WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR3C0_MN4 R3C0_QBMID WWL3 R3C0_QB WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C0_MN5 BL0 WL3 R3C0_QMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C0_MN6 BLB0 WL3 R3C0_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR3C0_MN7 R3C0_QMID R3C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR3C0_MN8 R3C0_QBMID R3C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR3C0_MN7 R3C0_QMID R3C0_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR3C0_MN8 R3C0_QBMID R3C0_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 3, column 1
 XR3C1_MP1 R3C1_Q R3C1_QB VDD WWLB3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -173,8 +173,8 @@ XR3C1_MN3 R3C1_QMID WWL3 R3C1_Q WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR3C1_MN4 R3C1_QBMID WWL3 R3C1_QB WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C1_MN5 BL1 WL3 R3C1_QMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C1_MN6 BLB1 WL3 R3C1_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR3C1_MN7 R3C1_QMID R3C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR3C1_MN8 R3C1_QBMID R3C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR3C1_MN7 R3C1_QMID R3C1_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR3C1_MN8 R3C1_QBMID R3C1_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 3, column 2
 XR3C2_MP1 R3C2_Q R3C2_QB VDD WWLB3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -185,8 +185,8 @@ XR3C2_MN3 R3C2_QMID WWL3 R3C2_Q WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR3C2_MN4 R3C2_QBMID WWL3 R3C2_QB WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C2_MN5 BL2 WL3 R3C2_QMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C2_MN6 BLB2 WL3 R3C2_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR3C2_MN7 R3C2_QMID R3C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR3C2_MN8 R3C2_QBMID R3C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR3C2_MN7 R3C2_QMID R3C2_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR3C2_MN8 R3C2_QBMID R3C2_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * row 3, column 3
 XR3C3_MP1 R3C3_Q R3C3_QB VDD WWLB3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -197,7 +197,7 @@ XR3C3_MN3 R3C3_QMID WWL3 R3C3_Q WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 a
 XR3C3_MN4 R3C3_QBMID WWL3 R3C3_QB WWL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C3_MN5 BL3 WL3 R3C3_QMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C3_MN6 BLB3 WL3 R3C3_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XR3C3_MN7 R3C3_QMID R3C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XR3C3_MN8 R3C3_QBMID R3C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.50 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR3C3_MN7 R3C3_QMID R3C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XR3C3_MN8 R3C3_QBMID R3C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 .ends tile4x4
