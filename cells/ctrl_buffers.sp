@@ -10,25 +10,28 @@
 * ------------------------------------------------------------------------------
 * Address and data bit
 * ------------------------------------------------------------------------------
-* OUT drives at most the rowdec address lines (30 fF) or one write driver.
+* OUT drives at most the rowdec address lines (about 130 fF) or one write
+* driver. An LVT NMOS gives only 0.27 uA/um at ss, 0 C and 0.55 V, so every
+* falling edge is the slow one.
 
 .subckt ctrl_buffers_bit IN OUT VDD VSS
 XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42       $ 0.42/0.15: 1.8 V gate, discharges MID in 0.2 ns
-XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58           $ 1/0.35: MID up in 4 ns at ss
+XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58           $ 4/0.35: MID up within 2 ns at ss with the wider XND
 XNU VDD IN OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58               $ 1/0.15: 30 fF up in 1 ns at ss, 6 pA off at ff
-XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: 30 fF down in 8 ns at ss
+XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ 16/0.35: the address lines carry about 130 fF of decoder gates, and 4/0.35 left A settling 25 ns after h0 at ss
 .ends ctrl_buffers_bit
 
 * ------------------------------------------------------------------------------
 * Column enable
 * ------------------------------------------------------------------------------
-* OUT drives 16 columns (78 fF with wire).
+* OUT drives 16 columns. SAE carries about 1.4 pF (16 sense amplifiers and
+* their forward-biased p-wells), PRE_B and WDEN less.
 
 .subckt ctrl_buffers_enable IN OUT VDD VSS
 XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42       $ 0.42/0.15: as in ctrl_buffers_bit
-XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58           $ 1/0.35: as in ctrl_buffers_bit
-XNU VDD IN OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58               $ 2/0.15: 78 fF to 50 % in 0.5 ns at ss
-XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: 78 fF down in 15 ns at ss
+XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58         $ 8/0.35: MID up in about 5 ns at ss under the 64 um XND gate
+XNU VDD IN OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58               $ 2/0.15: 16 sense amplifiers (1.4 pF) to 50 % in 0.25 ns at ss
+XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 as=18.56 ad=18.56 ps=129.16 pd=129.16   $ 64/0.35: SAE to 50 % about 12 ns after S_SAE falls at ss; 4/0.35 never got below 0.3 V, 32/0.35 took 23 ns
 .ends ctrl_buffers_enable
 
 * ------------------------------------------------------------------------------
@@ -40,9 +43,9 @@ XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.
 
 .subckt ctrl_buffers_rail IN OUT VDD VSS
 XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58               $ 1/0.15: 1.8 V gate, discharges the 50 fF MID in 0.3 ns
-XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58           $ 4/0.35: MID up in 5 ns at ss
+XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58         $ 8/0.35: MID up under the 48 um XND gate
 XNU VDD IN OUT VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58             $ 6/0.15: rail at 95 % in 1 ns at ss, 0.35 mA at ff
-XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ 16/0.35: 250 fF rail down in 10 ns at ss
+XND OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 as=13.92 ad=13.92 ps=96.58 pd=96.58     $ 48/0.35: the word line follows the rail down through the row's PMOS, and 16/0.35 left it at 0.2 V for 100 ns at ss
 .ends ctrl_buffers_rail
 
 * ------------------------------------------------------------------------------

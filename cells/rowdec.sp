@@ -27,20 +27,20 @@ XNN1 S2 X1 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.29 ad=0.29 ps=2.29
 XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.29 ps=4.58 pd=2.29         $ 2/0.35: as XNN3
 
 * Select, high on the chosen row while WLEN is up
-XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58          $ DT 2/0.35: 40 fF in 1.5 ns at ss
-XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   $ 0.42/0.35: holds SEL of unselected rows
+XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58      $ DT 8/0.35: 110 fF of XNP and XPK gate
+XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds SEL of unselected rows against XPS off, 23 nA/um at fs 0 C
 XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: pulls N0 back down after the rail step, 1/8 of one XPN
-XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.35: clears SEL after the access
+XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2/0.35: clears SEL after the access; 0.42/0.35 left SEL up for 60 ns at ss
 
 * Driver gate, low on the chosen row while WLEN is up
-XNP GB SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58        $ 12/0.35: 50 fF of driver gate and well in 2 ns at ss
-XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58          $ 1/0.35: holds GB at VDD off the chosen row, on in hold
+XNP GB SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 as=9.28 ad=9.28 ps=64.58 pd=64.58      $ 32/0.35: 110 fF of driver gate, the slow NMOS step of the select path
+XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: returns GB to VDD after the access, on in hold
 
 * Word-line drivers on the WLEN and WWLEN rails
-XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=1.16 ad=2.32 ps=8.29 pd=16.58          $ DT 8/0.35: 90 fF to 90 % in 1.5 ns at ss, source shared with the next row
-XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58           $ 2/0.35: holds WL, closes it in 15 ns at ss
-XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=0.87 ad=1.74 ps=6.29 pd=12.58      $ DT 6/0.35: WWL to VDD/2 in 2 ns at ss, 60 mV droop at ff
-XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58         $ 2/0.35: as XNW
+XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=2.32 ad=4.64 ps=16.29 pd=33.16      $ DT 16/0.35: a word line of 16 cells is about 240 fF, source shared with the next row
+XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: takes WL the last 0.2 V after the rail, which the PMOS can't
+XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=1.74 ad=3.48 ps=12.29 pd=24.58    $ DT 12/0.35: WWL of 16 cells is about 290 fF
+XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58       $ 6/0.35: as XNW
 XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.35: holds WWL during reads, 1/50 of XPWW
 
 * Row n-well
@@ -62,14 +62,14 @@ XNWB WWLB WWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=
 * Address complements
 * The true lines are A0..A3 as driven by ctrl_buffers. Each inverter leaks
 * through its PMOS while its bit is 1, so the PMOS is long.
-XPA0 AB0 A0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 as=2.9 ad=2.9 ps=20.58 pd=20.58        $ 10/0.6: 30 fF line in 10 ns at ss, 16 nA at ff
-XNA0 AB0 A0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: 30 fF line in 8 ns at ss
+XPA0 AB0 A0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 as=2.9 ad=2.9 ps=20.58 pd=20.58        $ 10/0.6: 70 fF line in 10 ns at ss, 16 nA at ff
+XNA0 AB0 A0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ 16/0.35: 70 fF line down before h1 at ss, 4/0.35 took 35 ns
 XPA1 AB1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 as=2.9 ad=2.9 ps=20.58 pd=20.58        $ 10/0.6: as XPA0
-XNA1 AB1 A1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: as XNA0
+XNA1 AB1 A1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ 16/0.35: as XNA0
 XPA2 AB2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 as=2.9 ad=2.9 ps=20.58 pd=20.58        $ 10/0.6: as XPA0
-XNA2 AB2 A2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: as XNA0
+XNA2 AB2 A2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ 16/0.35: as XNA0
 XPA3 AB3 A3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 as=2.9 ad=2.9 ps=20.58 pd=20.58        $ 10/0.6: as XPA0
-XNA3 AB3 A3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: as XNA0
+XNA3 AB3 A3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ 16/0.35: as XNA0
 
 * Enable complements
 XPE WLENB WLEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.35: 20 fF of clear gates, on in hold
