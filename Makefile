@@ -34,22 +34,25 @@ build/seq.vvp: rtl/seq.sv
 # Typed-out netlists and stimuli
 # ------------------------------------------------------------------------------
 # The committed copies under cells/ and benches/ are what the benches read.
-# Sign-off rebuilds them into build/gen and compares.
+# These targets type them out again into build/gen, and sign-off compares the
+# two. `make generated` renews the committed copies.
 
 array: build/gen/array16x16.sp
 
-build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
+build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp &: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
 	$(PYTHON) cells/gen_array.py --out build/gen
 
-stimulus: build/gen/stim_macro.inc build/gen/stim_power.inc build/gen/stim_column.inc
+STIMULI := macro power hold column
 
-build/gen/stim_%.inc: benches/stimulus.py benches/accesses.py
+stimulus: $(STIMULI:%=build/gen/stim_%.inc)
+
+build/gen/stim_%.inc: benches/stimulus.py
 	@mkdir -p build/gen
-	$(PYTHON) benches/accesses.py $* | $(PYTHON) benches/stimulus.py --out $@
+	$(PYTHON) benches/stimulus.py $* --out build/gen
 
 generated: array stimulus
 	cp build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp cells/
-	cp build/gen/stim_macro.inc build/gen/stim_power.inc build/gen/stim_column.inc benches/
+	cp build/gen/stim_* benches/
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -67,8 +70,14 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 check: all test signoff
 

@@ -1,0 +1,61 @@
+* macro bench
+* ------------------------------------------------------------------------------
+* macro.sp    full macro writes every word and reads it back
+* ------------------------------------------------------------------------------
+
+.include ../cells/sram16x16.sp
+.include seq_harness.inc
+.include stim_macro.inc
+
+VDD VDD 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Sequencer and macro
+* ------------------------------------------------------------------------------
+
+XSEQ CLK RST_N CS WE A3 A2 A1 A0
++ D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ S_A3 S_A2 S_A1 S_A0
++ S_D15 S_D14 S_D13 S_D12 S_D11 S_D10 S_D9 S_D8 S_D7 S_D6 S_D5 S_D4 S_D3 S_D2 S_D1 S_D0
++ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE 0
++ seq_harness
+
+XSRAM S_A0 S_A1 S_A2 S_A3
++ S_D0 S_D1 S_D2 S_D3 S_D4 S_D5 S_D6 S_D7 S_D8 S_D9 S_D10 S_D11 S_D12 S_D13 S_D14 S_D15
++ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ VDD 0
++ sram16x16
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xsram.wlen) v(xsram.sae)
+
+* output loads, one gate and its wire each
+CQ0 Q0 0 5f
+CQ1 Q1 0 5f
+CQ2 Q2 0 5f
+CQ3 Q3 0 5f
+CQ4 Q4 0 5f
+CQ5 Q5 0 5f
+CQ6 Q6 0 5f
+CQ7 Q7 0 5f
+CQ8 Q8 0 5f
+CQ9 Q9 0 5f
+CQ10 Q10 0 5f
+CQ11 Q11 0 5f
+CQ12 Q12 0 5f
+CQ13 Q13 0 5f
+CQ14 Q14 0 5f
+CQ15 Q15 0 5f
+
+.control
+set num_threads=1
+* TMAX is 2.5 ns because the clock edges already set about 2.5 time points
+* a nanosecond, and a smaller one only adds points between them.
+tran 0.1n $&stim_stop 0 2.5n
+wrdata readback.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage totaltime
+quit
+
+.endc
+
+.end
