@@ -1,0 +1,102 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst    design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==================================
+patchwell-sram design failures
+==================================
+
+1. Circuits
+===========
+
+Each failure below was seen in a simulation of the block named. The fix is
+the one that stands in the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - cell10t
+     - Bitline split of a mismatched read at fs, 0 C was 43 mV (mean less
+       three sigma over 50 samples) against the 50 mV row
+     - Read drivers MN7 and MN8 at 1.0/0.5 um, narrow for the cold slow NMOS
+     - MN7 and MN8 widened to 1.68/0.5 um LVT, 118 mV at fs and 210 mV at ss;
+       hold leakage moved by 12 pA a cell
+   * - cell10t
+     - Write at ss 2.3 ns slower after the read-driver fix (16.9 ns against
+       14.6 ns on one cell)
+     - The wider driver on the QB side fights QB rising while Q is still high
+     - Accepted, inside the 20 ns write budget
+   * - cell10t_wells
+     - Microamperes of well current in transient that the operating point
+       did not show, and time-step failures
+     - The kit's well diodes carry 900 ohm um\ :sup:`2` of series resistance
+       divided by the area, under a milliohm for a cell's few um\ :sup:`2`
+     - The junctions use the kit's cards without the series resistance,
+       typed out by ``cells/junction_models.py``
+   * - sense_amp
+     - A plain StrongARM stalled at ss, 0 C, 0.55 V
+     - Input pair and latch below threshold at a VDD common mode
+     - The amplifier's p-well is forward biased from SAE through 11 kohm
+   * - sense_amp
+     - Output latch leaked its state away, and Q was pushed above VDD
+     - Latch devices off at near-threshold leak, and latch NMOS in the
+       forward-biased p-well
+     - Header devices on the latch, latch NMOS on the substrate
+   * - sense_amp
+     - Systematic offset of 28 mV, then an offset sigma of 14.2 mV
+     - Unequal loads on the two sides, then a small input pair
+     - Symmetric loads, input pair 4/0.5 um (8.75 mV sigma over 40 samples)
+   * - write_driver
+     - Too weak to pull a bitline down within the write window at ss
+     - Drivers below threshold at 0.55 V
+     - The driver's p-well is forward biased from WDEN through 11 kohm
+
+2. Benches and logic
+====================
+
+These failures were in the benches and the sequencer's harness, not in the
+circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - seq_harness
+     - In d_cosim the sequencer closed its word lines a half-tick early and
+       started accesses at uneven times, while the same RTL was right in a
+       plain Icarus bench
+     - The input bridges had a band between in_low and in_high, so each clock
+       edge passed through an unknown. Icarus counts 0 to x and x to 1 as two
+       rising edges
+     - One threshold at half the rail (in_low = in_high = 0.9 V)
+   * - stimulus
+     - Words read back from the wrong access
+     - An idle sequencer starts at the first rising edge that sees CS, so an
+       early CS moved every capture off the times that the read-back sampled
+     - CS rises 10 ns before the first capture and stays high
+   * - macro
+     - The start-state check failed with "no such vector"
+     - A differential ``v(a,b)`` in ``.meas`` is not built from saved nodes
+     - Each node is measured alone and the difference is a ``param`` measure
+   * - hold
+     - The held-data check failed to parse
+     - ``>`` in a ``.control`` line is output redirection
+     - Comparisons written with ``gt`` and ``lt``
+   * - iread
+     - The first bench printed the split with the wrong sign and never
+       checked that its measures found their events
+     - BLB minus BL with Q = 0, and no check of the measures
+     - Rewritten: BL minus BLB with Q = 1, the run fails on a missing event
+   * - sa
+     - The offset search settled on stale decisions
+     - The reset phase was too short for the latch at ss
+     - A 100 ns clock period
