@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sram.toml
 
 
-.PHONY: all models seq array stimulus generated tables test check signoff macro clean
+.PHONY: all models seq array stimulus sizing generated tables test check signoff macro clean
 
-all: models seq array stimulus
+all: models seq array stimulus sizing
 
 # ------------------------------------------------------------------------------
 # Well junction cards
@@ -57,11 +57,20 @@ generated: array stimulus
 # ------------------------------------------------------------------------------
 # Sizing tables
 # ------------------------------------------------------------------------------
+# About five minutes of ngspice sweeps. `make tables` renews the committed
+# copies under sizing/tables.
 
-tables:
-	$(PYTHON) -m sizing.devices
-	$(PYTHON) -m sizing.mismatch
-	$(PYTHON) -m sizing.delay
+TABLES := gmid devices mismatch delay
+
+sizing: build/tables/delay.csv
+
+build/tables/delay.csv: sizing/*.py
+	$(PYTHON) -m sizing.devices --out build/tables --work build/sizing/devices
+	$(PYTHON) -m sizing.mismatch --out build/tables --work build/sizing/mismatch
+	$(PYTHON) -m sizing.delay --out build/tables --work build/sizing/delay
+
+tables: sizing
+	cp $(TABLES:%=build/tables/%.csv) sizing/tables/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,7 +3,7 @@
 * hold.sp    macro supply current while idle, clock stopped
 * ------------------------------------------------------------------------------
 * The sequencer's outputs sit at their idle values after reset: precharge on,
-* every enable low, A_Q and D_Q at zero. The cells start from a checkerboard
+* every enable low, A_Q and D_Q at zero, and every complement line at 1.8 V. The cells start from a checkerboard
 * by .ic and the current is averaged over the second microsecond of a
 * transient, once the wells and the precharged bitlines have settled.
 
@@ -11,7 +11,8 @@
 .include stim_hold.inc
 
 VDD  VDD  0 {vdd}
-VIDLE IDLE 0 0
+VIDLE      IDLE      0 0
+VIDLE_HIGH IDLE_HIGH 0 1.8
 .csparam supply={vdd}
 
 * ------------------------------------------------------------------------------
@@ -44,13 +45,42 @@ RWWLEN IDLE S_WWLEN 1k
 RWDEN  IDLE S_WDEN  1k
 RSAE   IDLE S_SAE   1k
 
+* complements
+RAB0      IDLE_HIGH S_AB0     1k
+RAB1      IDLE_HIGH S_AB1     1k
+RAB2      IDLE_HIGH S_AB2     1k
+RAB3      IDLE_HIGH S_AB3     1k
+RDB0      IDLE_HIGH S_DB0     1k
+RDB1      IDLE_HIGH S_DB1     1k
+RDB2      IDLE_HIGH S_DB2     1k
+RDB3      IDLE_HIGH S_DB3     1k
+RDB4      IDLE_HIGH S_DB4     1k
+RDB5      IDLE_HIGH S_DB5     1k
+RDB6      IDLE_HIGH S_DB6     1k
+RDB7      IDLE_HIGH S_DB7     1k
+RDB8      IDLE_HIGH S_DB8     1k
+RDB9      IDLE_HIGH S_DB9     1k
+RDB10     IDLE_HIGH S_DB10    1k
+RDB11     IDLE_HIGH S_DB11    1k
+RDB12     IDLE_HIGH S_DB12    1k
+RDB13     IDLE_HIGH S_DB13    1k
+RDB14     IDLE_HIGH S_DB14    1k
+RDB15     IDLE_HIGH S_DB15    1k
+RPRE      IDLE_HIGH S_PRE     1k
+RWLENB    IDLE_HIGH S_WLENB   1k
+RWWLENB   IDLE_HIGH S_WWLENB  1k
+RWDENB    IDLE_HIGH S_WDENB   1k
+RSAEB     IDLE_HIGH S_SAEB    1k
+
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
-XSRAM S_A0 S_A1 S_A2 S_A3
+XSRAM
++ S_A0 S_A1 S_A2 S_A3 S_AB0 S_AB1 S_AB2 S_AB3
 + S_D0 S_D1 S_D2 S_D3 S_D4 S_D5 S_D6 S_D7 S_D8 S_D9 S_D10 S_D11 S_D12 S_D13 S_D14 S_D15
-+ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE
++ S_DB0 S_DB1 S_DB2 S_DB3 S_DB4 S_DB5 S_DB6 S_DB7 S_DB8 S_DB9 S_DB10 S_DB11 S_DB12 S_DB13 S_DB14 S_DB15
++ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE S_PRE S_WLENB S_WWLENB S_WDENB S_SAEB
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VDD 0
 + sram16x16

@@ -2,19 +2,23 @@
 * seq_harness.inc    access sequencer in d_cosim with its bridges
 * ------------------------------------------------------------------------------
 * Needs `make seq` (build/seq.vvp). Ports on the left are the bench's sources
-* on the 1.8 V digital rail, ports on the right the sequencer's outputs into
-* ctrl_buffers.
+* on the 1.8 V digital rail, ports on the right the sequencer's outputs, each
+* with its complement (AB, DB, PRE for PRE_B, the rest with a B suffix), into
+* ctrl_buffers and the decoder.
 
 .subckt seq_harness CLK RST_N CS WE A3 A2 A1 A0
 + D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+ S_A3 S_A2 S_A1 S_A0
++ S_A3 S_A2 S_A1 S_A0 S_AB3 S_AB2 S_AB1 S_AB0
 + S_D15 S_D14 S_D13 S_D12 S_D11 S_D10 S_D9 S_D8 S_D7 S_D6 S_D5 S_D4 S_D3 S_D2 S_D1 S_D0
-+ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE VSS
++ S_DB15 S_DB14 S_DB13 S_DB12 S_DB11 S_DB10 S_DB9 S_DB8 S_DB7 S_DB6 S_DB5 S_DB4 S_DB3 S_DB2 S_DB1 S_DB0
++ S_PRE_B S_WLEN S_WWLEN S_WDEN S_SAE S_PRE S_WLENB S_WWLENB S_WDENB S_SAEB VSS
 
 * ------------------------------------------------------------------------------
 * Source impedance of the bench's drivers
 * ------------------------------------------------------------------------------
-* 1 kohm into the 5 fF of a flop input, as a standard-cell buffer would drive.
+* 1 kohm, as a standard-cell buffer would drive. The flop's few fF of input
+* are left out, because that 5 ps pole forced small steps at every clock
+* edge (2537 against 1821 time points in a four-access run).
 
 RCLK   CLK   I_CLK   1k
 RRST   RST_N I_RST_N 1k
@@ -40,30 +44,6 @@ RD3    D3    I_D3    1k
 RD2    D2    I_D2    1k
 RD1    D1    I_D1    1k
 RD0    D0    I_D0    1k
-CCLK   I_CLK   VSS 5f
-CRST   I_RST_N VSS 5f
-CCS    I_CS    VSS 5f
-CWE    I_WE    VSS 5f
-CA3    I_A3    VSS 5f
-CA2    I_A2    VSS 5f
-CA1    I_A1    VSS 5f
-CA0    I_A0    VSS 5f
-CD15   I_D15   VSS 5f
-CD14   I_D14   VSS 5f
-CD13   I_D13   VSS 5f
-CD12   I_D12   VSS 5f
-CD11   I_D11   VSS 5f
-CD10   I_D10   VSS 5f
-CD9    I_D9    VSS 5f
-CD8    I_D8    VSS 5f
-CD7    I_D7    VSS 5f
-CD6    I_D6    VSS 5f
-CD5    I_D5    VSS 5f
-CD4    I_D4    VSS 5f
-CD3    I_D3    VSS 5f
-CD2    I_D2    VSS 5f
-CD1    I_D1    VSS 5f
-CD0    I_D0    VSS 5f
 
 * ------------------------------------------------------------------------------
 * Bridges and sequencer
@@ -84,18 +64,53 @@ AIN [I_CLK I_RST_N I_CS I_WE I_A3 I_A2 I_A1 I_A0
 
 ASEQ [G_CLK G_RST_N G_CS G_WE G_A3 G_A2 G_A1 G_A0
 +     G_D15 G_D14 G_D13 G_D12 G_D11 G_D10 G_D9 G_D8 G_D7 G_D6 G_D5 G_D4 G_D3 G_D2 G_D1 G_D0]
-+    [Q_A3 Q_A2 Q_A1 Q_A0
-+     Q_D15 Q_D14 Q_D13 Q_D12 Q_D11 Q_D10 Q_D9 Q_D8 Q_D7 Q_D6 Q_D5 Q_D4 Q_D3 Q_D2 Q_D1 Q_D0
-+     Q_PRE_B Q_WLEN Q_WWLEN Q_WDEN Q_SAE]
++    [Q_A3 Q_A2 Q_A1 Q_A0 Q_D15 Q_D14 Q_D13 Q_D12 Q_D11 Q_D10 Q_D9 Q_D8 Q_D7
++     Q_D6 Q_D5 Q_D4 Q_D3 Q_D2 Q_D1 Q_D0 Q_PRE_B Q_WLEN Q_WWLEN Q_WDEN Q_SAE]
 +    seq_harness_logic
 .model seq_harness_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.35n
 
-AOUT [Q_A3 Q_A2 Q_A1 Q_A0
-+     Q_D15 Q_D14 Q_D13 Q_D12 Q_D11 Q_D10 Q_D9 Q_D8 Q_D7 Q_D6 Q_D5 Q_D4 Q_D3 Q_D2 Q_D1 Q_D0
-+     Q_PRE_B Q_WLEN Q_WWLEN Q_WDEN Q_SAE]
-+    [O_A3 O_A2 O_A1 O_A0
-+     O_D15 O_D14 O_D13 O_D12 O_D11 O_D10 O_D9 O_D8 O_D7 O_D6 O_D5 O_D4 O_D3 O_D2 O_D1 O_D0
-+     O_PRE_B O_WLEN O_WWLEN O_WDEN O_SAE]
+* Complement outputs
+* The inverters stand for the output cells that give each line its
+* complement. d_cosim under Icarus stalls at the first output change once
+* the output vector is wider than 32 bits, so the complements cannot come
+* out of the sequencer module itself.
+AINV_AB3     Q_A3      Q_AB3      seq_harness_not
+AINV_AB2     Q_A2      Q_AB2      seq_harness_not
+AINV_AB1     Q_A1      Q_AB1      seq_harness_not
+AINV_AB0     Q_A0      Q_AB0      seq_harness_not
+AINV_DB15    Q_D15     Q_DB15     seq_harness_not
+AINV_DB14    Q_D14     Q_DB14     seq_harness_not
+AINV_DB13    Q_D13     Q_DB13     seq_harness_not
+AINV_DB12    Q_D12     Q_DB12     seq_harness_not
+AINV_DB11    Q_D11     Q_DB11     seq_harness_not
+AINV_DB10    Q_D10     Q_DB10     seq_harness_not
+AINV_DB9     Q_D9      Q_DB9      seq_harness_not
+AINV_DB8     Q_D8      Q_DB8      seq_harness_not
+AINV_DB7     Q_D7      Q_DB7      seq_harness_not
+AINV_DB6     Q_D6      Q_DB6      seq_harness_not
+AINV_DB5     Q_D5      Q_DB5      seq_harness_not
+AINV_DB4     Q_D4      Q_DB4      seq_harness_not
+AINV_DB3     Q_D3      Q_DB3      seq_harness_not
+AINV_DB2     Q_D2      Q_DB2      seq_harness_not
+AINV_DB1     Q_D1      Q_DB1      seq_harness_not
+AINV_DB0     Q_D0      Q_DB0      seq_harness_not
+AINV_PRE     Q_PRE_B   Q_PRE      seq_harness_not
+AINV_WLENB   Q_WLEN    Q_WLENB    seq_harness_not
+AINV_WWLENB  Q_WWLEN   Q_WWLENB   seq_harness_not
+AINV_WDENB   Q_WDEN    Q_WDENB    seq_harness_not
+AINV_SAEB    Q_SAE     Q_SAEB     seq_harness_not
+.model seq_harness_not d_inverter rise_delay=50p fall_delay=50p
+
+AOUT [Q_A3 Q_A2 Q_A1 Q_A0 Q_D15 Q_D14 Q_D13 Q_D12 Q_D11 Q_D10 Q_D9 Q_D8 Q_D7
++     Q_D6 Q_D5 Q_D4 Q_D3 Q_D2 Q_D1 Q_D0 Q_PRE_B Q_WLEN Q_WWLEN Q_WDEN Q_SAE
++     Q_AB3 Q_AB2 Q_AB1 Q_AB0 Q_DB15 Q_DB14 Q_DB13 Q_DB12 Q_DB11 Q_DB10 Q_DB9
++     Q_DB8 Q_DB7 Q_DB6 Q_DB5 Q_DB4 Q_DB3 Q_DB2 Q_DB1 Q_DB0 Q_PRE Q_WLENB
++     Q_WWLENB Q_WDENB Q_SAEB]
++    [O_A3 O_A2 O_A1 O_A0 O_D15 O_D14 O_D13 O_D12 O_D11 O_D10 O_D9 O_D8 O_D7
++     O_D6 O_D5 O_D4 O_D3 O_D2 O_D1 O_D0 O_PRE_B O_WLEN O_WWLEN O_WDEN O_SAE
++     O_AB3 O_AB2 O_AB1 O_AB0 O_DB15 O_DB14 O_DB13 O_DB12 O_DB11 O_DB10 O_DB9
++     O_DB8 O_DB7 O_DB6 O_DB5 O_DB4 O_DB3 O_DB2 O_DB1 O_DB0 O_PRE O_WLENB
++     O_WWLENB O_WDENB O_SAEB]
 +    seq_harness_out
 .model seq_harness_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=0.2n t_fall=0.2n
 
@@ -103,30 +118,55 @@ AOUT [Q_A3 Q_A2 Q_A1 Q_A0
 * Output impedance of the sequencer's drivers
 * ------------------------------------------------------------------------------
 
-RO_A3    O_A3    S_A3    1k
-RO_A2    O_A2    S_A2    1k
-RO_A1    O_A1    S_A1    1k
-RO_A0    O_A0    S_A0    1k
-RO_D15   O_D15   S_D15   1k
-RO_D14   O_D14   S_D14   1k
-RO_D13   O_D13   S_D13   1k
-RO_D12   O_D12   S_D12   1k
-RO_D11   O_D11   S_D11   1k
-RO_D10   O_D10   S_D10   1k
-RO_D9    O_D9    S_D9    1k
-RO_D8    O_D8    S_D8    1k
-RO_D7    O_D7    S_D7    1k
-RO_D6    O_D6    S_D6    1k
-RO_D5    O_D5    S_D5    1k
-RO_D4    O_D4    S_D4    1k
-RO_D3    O_D3    S_D3    1k
-RO_D2    O_D2    S_D2    1k
-RO_D1    O_D1    S_D1    1k
-RO_D0    O_D0    S_D0    1k
-RO_PRE_B O_PRE_B S_PRE_B 1k
-RO_WLEN  O_WLEN  S_WLEN  1k
-RO_WWLEN O_WWLEN S_WWLEN 1k
-RO_WDEN  O_WDEN  S_WDEN  1k
-RO_SAE   O_SAE   S_SAE   1k
+RO_A3      O_A3      S_A3      1k
+RO_A2      O_A2      S_A2      1k
+RO_A1      O_A1      S_A1      1k
+RO_A0      O_A0      S_A0      1k
+RO_AB3     O_AB3     S_AB3     1k
+RO_AB2     O_AB2     S_AB2     1k
+RO_AB1     O_AB1     S_AB1     1k
+RO_AB0     O_AB0     S_AB0     1k
+RO_D15     O_D15     S_D15     1k
+RO_D14     O_D14     S_D14     1k
+RO_D13     O_D13     S_D13     1k
+RO_D12     O_D12     S_D12     1k
+RO_D11     O_D11     S_D11     1k
+RO_D10     O_D10     S_D10     1k
+RO_D9      O_D9      S_D9      1k
+RO_D8      O_D8      S_D8      1k
+RO_D7      O_D7      S_D7      1k
+RO_D6      O_D6      S_D6      1k
+RO_D5      O_D5      S_D5      1k
+RO_D4      O_D4      S_D4      1k
+RO_D3      O_D3      S_D3      1k
+RO_D2      O_D2      S_D2      1k
+RO_D1      O_D1      S_D1      1k
+RO_D0      O_D0      S_D0      1k
+RO_DB15    O_DB15    S_DB15    1k
+RO_DB14    O_DB14    S_DB14    1k
+RO_DB13    O_DB13    S_DB13    1k
+RO_DB12    O_DB12    S_DB12    1k
+RO_DB11    O_DB11    S_DB11    1k
+RO_DB10    O_DB10    S_DB10    1k
+RO_DB9     O_DB9     S_DB9     1k
+RO_DB8     O_DB8     S_DB8     1k
+RO_DB7     O_DB7     S_DB7     1k
+RO_DB6     O_DB6     S_DB6     1k
+RO_DB5     O_DB5     S_DB5     1k
+RO_DB4     O_DB4     S_DB4     1k
+RO_DB3     O_DB3     S_DB3     1k
+RO_DB2     O_DB2     S_DB2     1k
+RO_DB1     O_DB1     S_DB1     1k
+RO_DB0     O_DB0     S_DB0     1k
+RO_PRE_B   O_PRE_B   S_PRE_B   1k
+RO_WLEN    O_WLEN    S_WLEN    1k
+RO_WWLEN   O_WWLEN   S_WWLEN   1k
+RO_WDEN    O_WDEN    S_WDEN    1k
+RO_SAE     O_SAE     S_SAE     1k
+RO_PRE     O_PRE     S_PRE     1k
+RO_WLENB   O_WLENB   S_WLENB   1k
+RO_WWLENB  O_WWLENB  S_WWLENB  1k
+RO_WDENB   O_WDENB   S_WDENB   1k
+RO_SAEB    O_SAEB    S_SAEB    1k
 
 .ends seq_harness

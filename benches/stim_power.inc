@@ -56,329 +56,3 @@ VD13 D13 0 PWL(0n 0 60n 0 61n 1.8 460n 1.8 461n 0 860n 0 861n 1.8 1260n 1.8
 VD14 D14 0 PWL(0n 0 460n 0 461n 1.8 860n 1.8 861n 0 1260n 0 1261n 1.8)
 VD15 D15 0 PWL(0n 0 60n 0 61n 1.8 460n 1.8 461n 0 860n 0 861n 1.8 1260n 1.8
 + 1261n 0)
-
-* ------------------------------------------------------------------------------
-* Starting state, the complement of each cell's first write
-* ------------------------------------------------------------------------------
-.ic v(xsram.xarray.xcell_r0c0.q)={vdd} v(xsram.xarray.xcell_r0c0.qb)=0
-.ic v(xsram.xarray.xcell_r0c1.q)=0 v(xsram.xarray.xcell_r0c1.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c2.q)={vdd} v(xsram.xarray.xcell_r0c2.qb)=0
-.ic v(xsram.xarray.xcell_r0c3.q)=0 v(xsram.xarray.xcell_r0c3.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c4.q)={vdd} v(xsram.xarray.xcell_r0c4.qb)=0
-.ic v(xsram.xarray.xcell_r0c5.q)=0 v(xsram.xarray.xcell_r0c5.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c6.q)={vdd} v(xsram.xarray.xcell_r0c6.qb)=0
-.ic v(xsram.xarray.xcell_r0c7.q)=0 v(xsram.xarray.xcell_r0c7.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c8.q)={vdd} v(xsram.xarray.xcell_r0c8.qb)=0
-.ic v(xsram.xarray.xcell_r0c9.q)=0 v(xsram.xarray.xcell_r0c9.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c10.q)={vdd} v(xsram.xarray.xcell_r0c10.qb)=0
-.ic v(xsram.xarray.xcell_r0c11.q)=0 v(xsram.xarray.xcell_r0c11.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c12.q)={vdd} v(xsram.xarray.xcell_r0c12.qb)=0
-.ic v(xsram.xarray.xcell_r0c13.q)=0 v(xsram.xarray.xcell_r0c13.qb)={vdd}
-.ic v(xsram.xarray.xcell_r0c14.q)={vdd} v(xsram.xarray.xcell_r0c14.qb)=0
-.ic v(xsram.xarray.xcell_r0c15.q)=0 v(xsram.xarray.xcell_r0c15.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c0.q)=0 v(xsram.xarray.xcell_r1c0.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c1.q)={vdd} v(xsram.xarray.xcell_r1c1.qb)=0
-.ic v(xsram.xarray.xcell_r1c2.q)=0 v(xsram.xarray.xcell_r1c2.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c3.q)={vdd} v(xsram.xarray.xcell_r1c3.qb)=0
-.ic v(xsram.xarray.xcell_r1c4.q)=0 v(xsram.xarray.xcell_r1c4.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c5.q)={vdd} v(xsram.xarray.xcell_r1c5.qb)=0
-.ic v(xsram.xarray.xcell_r1c6.q)=0 v(xsram.xarray.xcell_r1c6.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c7.q)={vdd} v(xsram.xarray.xcell_r1c7.qb)=0
-.ic v(xsram.xarray.xcell_r1c8.q)=0 v(xsram.xarray.xcell_r1c8.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c9.q)={vdd} v(xsram.xarray.xcell_r1c9.qb)=0
-.ic v(xsram.xarray.xcell_r1c10.q)=0 v(xsram.xarray.xcell_r1c10.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c11.q)={vdd} v(xsram.xarray.xcell_r1c11.qb)=0
-.ic v(xsram.xarray.xcell_r1c12.q)=0 v(xsram.xarray.xcell_r1c12.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c13.q)={vdd} v(xsram.xarray.xcell_r1c13.qb)=0
-.ic v(xsram.xarray.xcell_r1c14.q)=0 v(xsram.xarray.xcell_r1c14.qb)={vdd}
-.ic v(xsram.xarray.xcell_r1c15.q)={vdd} v(xsram.xarray.xcell_r1c15.qb)=0
-.ic v(xsram.xarray.xcell_r2c0.q)={vdd} v(xsram.xarray.xcell_r2c0.qb)=0
-.ic v(xsram.xarray.xcell_r2c1.q)=0 v(xsram.xarray.xcell_r2c1.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c2.q)={vdd} v(xsram.xarray.xcell_r2c2.qb)=0
-.ic v(xsram.xarray.xcell_r2c3.q)=0 v(xsram.xarray.xcell_r2c3.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c4.q)={vdd} v(xsram.xarray.xcell_r2c4.qb)=0
-.ic v(xsram.xarray.xcell_r2c5.q)=0 v(xsram.xarray.xcell_r2c5.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c6.q)={vdd} v(xsram.xarray.xcell_r2c6.qb)=0
-.ic v(xsram.xarray.xcell_r2c7.q)=0 v(xsram.xarray.xcell_r2c7.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c8.q)={vdd} v(xsram.xarray.xcell_r2c8.qb)=0
-.ic v(xsram.xarray.xcell_r2c9.q)=0 v(xsram.xarray.xcell_r2c9.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c10.q)={vdd} v(xsram.xarray.xcell_r2c10.qb)=0
-.ic v(xsram.xarray.xcell_r2c11.q)=0 v(xsram.xarray.xcell_r2c11.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c12.q)={vdd} v(xsram.xarray.xcell_r2c12.qb)=0
-.ic v(xsram.xarray.xcell_r2c13.q)=0 v(xsram.xarray.xcell_r2c13.qb)={vdd}
-.ic v(xsram.xarray.xcell_r2c14.q)={vdd} v(xsram.xarray.xcell_r2c14.qb)=0
-.ic v(xsram.xarray.xcell_r2c15.q)=0 v(xsram.xarray.xcell_r2c15.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c0.q)=0 v(xsram.xarray.xcell_r3c0.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c1.q)={vdd} v(xsram.xarray.xcell_r3c1.qb)=0
-.ic v(xsram.xarray.xcell_r3c2.q)=0 v(xsram.xarray.xcell_r3c2.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c3.q)={vdd} v(xsram.xarray.xcell_r3c3.qb)=0
-.ic v(xsram.xarray.xcell_r3c4.q)=0 v(xsram.xarray.xcell_r3c4.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c5.q)={vdd} v(xsram.xarray.xcell_r3c5.qb)=0
-.ic v(xsram.xarray.xcell_r3c6.q)=0 v(xsram.xarray.xcell_r3c6.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c7.q)={vdd} v(xsram.xarray.xcell_r3c7.qb)=0
-.ic v(xsram.xarray.xcell_r3c8.q)=0 v(xsram.xarray.xcell_r3c8.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c9.q)={vdd} v(xsram.xarray.xcell_r3c9.qb)=0
-.ic v(xsram.xarray.xcell_r3c10.q)=0 v(xsram.xarray.xcell_r3c10.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c11.q)={vdd} v(xsram.xarray.xcell_r3c11.qb)=0
-.ic v(xsram.xarray.xcell_r3c12.q)=0 v(xsram.xarray.xcell_r3c12.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c13.q)={vdd} v(xsram.xarray.xcell_r3c13.qb)=0
-.ic v(xsram.xarray.xcell_r3c14.q)=0 v(xsram.xarray.xcell_r3c14.qb)={vdd}
-.ic v(xsram.xarray.xcell_r3c15.q)={vdd} v(xsram.xarray.xcell_r3c15.qb)=0
-
-* Checked before the first capture
-.save v(xsram.xarray.xcell_r0c0.q) v(xsram.xarray.xcell_r0c0.qb)
-.meas tran start_r0c0_q find v(xsram.xarray.xcell_r0c0.q) at=140n
-.meas tran start_r0c0_qb find v(xsram.xarray.xcell_r0c0.qb) at=140n
-.meas tran start_r0c0 param='start_r0c0_q-start_r0c0_qb'
-.save v(xsram.xarray.xcell_r0c1.q) v(xsram.xarray.xcell_r0c1.qb)
-.meas tran start_r0c1_q find v(xsram.xarray.xcell_r0c1.q) at=140n
-.meas tran start_r0c1_qb find v(xsram.xarray.xcell_r0c1.qb) at=140n
-.meas tran start_r0c1 param='start_r0c1_q-start_r0c1_qb'
-.save v(xsram.xarray.xcell_r0c2.q) v(xsram.xarray.xcell_r0c2.qb)
-.meas tran start_r0c2_q find v(xsram.xarray.xcell_r0c2.q) at=140n
-.meas tran start_r0c2_qb find v(xsram.xarray.xcell_r0c2.qb) at=140n
-.meas tran start_r0c2 param='start_r0c2_q-start_r0c2_qb'
-.save v(xsram.xarray.xcell_r0c3.q) v(xsram.xarray.xcell_r0c3.qb)
-.meas tran start_r0c3_q find v(xsram.xarray.xcell_r0c3.q) at=140n
-.meas tran start_r0c3_qb find v(xsram.xarray.xcell_r0c3.qb) at=140n
-.meas tran start_r0c3 param='start_r0c3_q-start_r0c3_qb'
-.save v(xsram.xarray.xcell_r0c4.q) v(xsram.xarray.xcell_r0c4.qb)
-.meas tran start_r0c4_q find v(xsram.xarray.xcell_r0c4.q) at=140n
-.meas tran start_r0c4_qb find v(xsram.xarray.xcell_r0c4.qb) at=140n
-.meas tran start_r0c4 param='start_r0c4_q-start_r0c4_qb'
-.save v(xsram.xarray.xcell_r0c5.q) v(xsram.xarray.xcell_r0c5.qb)
-.meas tran start_r0c5_q find v(xsram.xarray.xcell_r0c5.q) at=140n
-.meas tran start_r0c5_qb find v(xsram.xarray.xcell_r0c5.qb) at=140n
-.meas tran start_r0c5 param='start_r0c5_q-start_r0c5_qb'
-.save v(xsram.xarray.xcell_r0c6.q) v(xsram.xarray.xcell_r0c6.qb)
-.meas tran start_r0c6_q find v(xsram.xarray.xcell_r0c6.q) at=140n
-.meas tran start_r0c6_qb find v(xsram.xarray.xcell_r0c6.qb) at=140n
-.meas tran start_r0c6 param='start_r0c6_q-start_r0c6_qb'
-.save v(xsram.xarray.xcell_r0c7.q) v(xsram.xarray.xcell_r0c7.qb)
-.meas tran start_r0c7_q find v(xsram.xarray.xcell_r0c7.q) at=140n
-.meas tran start_r0c7_qb find v(xsram.xarray.xcell_r0c7.qb) at=140n
-.meas tran start_r0c7 param='start_r0c7_q-start_r0c7_qb'
-.save v(xsram.xarray.xcell_r0c8.q) v(xsram.xarray.xcell_r0c8.qb)
-.meas tran start_r0c8_q find v(xsram.xarray.xcell_r0c8.q) at=140n
-.meas tran start_r0c8_qb find v(xsram.xarray.xcell_r0c8.qb) at=140n
-.meas tran start_r0c8 param='start_r0c8_q-start_r0c8_qb'
-.save v(xsram.xarray.xcell_r0c9.q) v(xsram.xarray.xcell_r0c9.qb)
-.meas tran start_r0c9_q find v(xsram.xarray.xcell_r0c9.q) at=140n
-.meas tran start_r0c9_qb find v(xsram.xarray.xcell_r0c9.qb) at=140n
-.meas tran start_r0c9 param='start_r0c9_q-start_r0c9_qb'
-.save v(xsram.xarray.xcell_r0c10.q) v(xsram.xarray.xcell_r0c10.qb)
-.meas tran start_r0c10_q find v(xsram.xarray.xcell_r0c10.q) at=140n
-.meas tran start_r0c10_qb find v(xsram.xarray.xcell_r0c10.qb) at=140n
-.meas tran start_r0c10 param='start_r0c10_q-start_r0c10_qb'
-.save v(xsram.xarray.xcell_r0c11.q) v(xsram.xarray.xcell_r0c11.qb)
-.meas tran start_r0c11_q find v(xsram.xarray.xcell_r0c11.q) at=140n
-.meas tran start_r0c11_qb find v(xsram.xarray.xcell_r0c11.qb) at=140n
-.meas tran start_r0c11 param='start_r0c11_q-start_r0c11_qb'
-.save v(xsram.xarray.xcell_r0c12.q) v(xsram.xarray.xcell_r0c12.qb)
-.meas tran start_r0c12_q find v(xsram.xarray.xcell_r0c12.q) at=140n
-.meas tran start_r0c12_qb find v(xsram.xarray.xcell_r0c12.qb) at=140n
-.meas tran start_r0c12 param='start_r0c12_q-start_r0c12_qb'
-.save v(xsram.xarray.xcell_r0c13.q) v(xsram.xarray.xcell_r0c13.qb)
-.meas tran start_r0c13_q find v(xsram.xarray.xcell_r0c13.q) at=140n
-.meas tran start_r0c13_qb find v(xsram.xarray.xcell_r0c13.qb) at=140n
-.meas tran start_r0c13 param='start_r0c13_q-start_r0c13_qb'
-.save v(xsram.xarray.xcell_r0c14.q) v(xsram.xarray.xcell_r0c14.qb)
-.meas tran start_r0c14_q find v(xsram.xarray.xcell_r0c14.q) at=140n
-.meas tran start_r0c14_qb find v(xsram.xarray.xcell_r0c14.qb) at=140n
-.meas tran start_r0c14 param='start_r0c14_q-start_r0c14_qb'
-.save v(xsram.xarray.xcell_r0c15.q) v(xsram.xarray.xcell_r0c15.qb)
-.meas tran start_r0c15_q find v(xsram.xarray.xcell_r0c15.q) at=140n
-.meas tran start_r0c15_qb find v(xsram.xarray.xcell_r0c15.qb) at=140n
-.meas tran start_r0c15 param='start_r0c15_q-start_r0c15_qb'
-.save v(xsram.xarray.xcell_r1c0.q) v(xsram.xarray.xcell_r1c0.qb)
-.meas tran start_r1c0_q find v(xsram.xarray.xcell_r1c0.q) at=140n
-.meas tran start_r1c0_qb find v(xsram.xarray.xcell_r1c0.qb) at=140n
-.meas tran start_r1c0 param='start_r1c0_q-start_r1c0_qb'
-.save v(xsram.xarray.xcell_r1c1.q) v(xsram.xarray.xcell_r1c1.qb)
-.meas tran start_r1c1_q find v(xsram.xarray.xcell_r1c1.q) at=140n
-.meas tran start_r1c1_qb find v(xsram.xarray.xcell_r1c1.qb) at=140n
-.meas tran start_r1c1 param='start_r1c1_q-start_r1c1_qb'
-.save v(xsram.xarray.xcell_r1c2.q) v(xsram.xarray.xcell_r1c2.qb)
-.meas tran start_r1c2_q find v(xsram.xarray.xcell_r1c2.q) at=140n
-.meas tran start_r1c2_qb find v(xsram.xarray.xcell_r1c2.qb) at=140n
-.meas tran start_r1c2 param='start_r1c2_q-start_r1c2_qb'
-.save v(xsram.xarray.xcell_r1c3.q) v(xsram.xarray.xcell_r1c3.qb)
-.meas tran start_r1c3_q find v(xsram.xarray.xcell_r1c3.q) at=140n
-.meas tran start_r1c3_qb find v(xsram.xarray.xcell_r1c3.qb) at=140n
-.meas tran start_r1c3 param='start_r1c3_q-start_r1c3_qb'
-.save v(xsram.xarray.xcell_r1c4.q) v(xsram.xarray.xcell_r1c4.qb)
-.meas tran start_r1c4_q find v(xsram.xarray.xcell_r1c4.q) at=140n
-.meas tran start_r1c4_qb find v(xsram.xarray.xcell_r1c4.qb) at=140n
-.meas tran start_r1c4 param='start_r1c4_q-start_r1c4_qb'
-.save v(xsram.xarray.xcell_r1c5.q) v(xsram.xarray.xcell_r1c5.qb)
-.meas tran start_r1c5_q find v(xsram.xarray.xcell_r1c5.q) at=140n
-.meas tran start_r1c5_qb find v(xsram.xarray.xcell_r1c5.qb) at=140n
-.meas tran start_r1c5 param='start_r1c5_q-start_r1c5_qb'
-.save v(xsram.xarray.xcell_r1c6.q) v(xsram.xarray.xcell_r1c6.qb)
-.meas tran start_r1c6_q find v(xsram.xarray.xcell_r1c6.q) at=140n
-.meas tran start_r1c6_qb find v(xsram.xarray.xcell_r1c6.qb) at=140n
-.meas tran start_r1c6 param='start_r1c6_q-start_r1c6_qb'
-.save v(xsram.xarray.xcell_r1c7.q) v(xsram.xarray.xcell_r1c7.qb)
-.meas tran start_r1c7_q find v(xsram.xarray.xcell_r1c7.q) at=140n
-.meas tran start_r1c7_qb find v(xsram.xarray.xcell_r1c7.qb) at=140n
-.meas tran start_r1c7 param='start_r1c7_q-start_r1c7_qb'
-.save v(xsram.xarray.xcell_r1c8.q) v(xsram.xarray.xcell_r1c8.qb)
-.meas tran start_r1c8_q find v(xsram.xarray.xcell_r1c8.q) at=140n
-.meas tran start_r1c8_qb find v(xsram.xarray.xcell_r1c8.qb) at=140n
-.meas tran start_r1c8 param='start_r1c8_q-start_r1c8_qb'
-.save v(xsram.xarray.xcell_r1c9.q) v(xsram.xarray.xcell_r1c9.qb)
-.meas tran start_r1c9_q find v(xsram.xarray.xcell_r1c9.q) at=140n
-.meas tran start_r1c9_qb find v(xsram.xarray.xcell_r1c9.qb) at=140n
-.meas tran start_r1c9 param='start_r1c9_q-start_r1c9_qb'
-.save v(xsram.xarray.xcell_r1c10.q) v(xsram.xarray.xcell_r1c10.qb)
-.meas tran start_r1c10_q find v(xsram.xarray.xcell_r1c10.q) at=140n
-.meas tran start_r1c10_qb find v(xsram.xarray.xcell_r1c10.qb) at=140n
-.meas tran start_r1c10 param='start_r1c10_q-start_r1c10_qb'
-.save v(xsram.xarray.xcell_r1c11.q) v(xsram.xarray.xcell_r1c11.qb)
-.meas tran start_r1c11_q find v(xsram.xarray.xcell_r1c11.q) at=140n
-.meas tran start_r1c11_qb find v(xsram.xarray.xcell_r1c11.qb) at=140n
-.meas tran start_r1c11 param='start_r1c11_q-start_r1c11_qb'
-.save v(xsram.xarray.xcell_r1c12.q) v(xsram.xarray.xcell_r1c12.qb)
-.meas tran start_r1c12_q find v(xsram.xarray.xcell_r1c12.q) at=140n
-.meas tran start_r1c12_qb find v(xsram.xarray.xcell_r1c12.qb) at=140n
-.meas tran start_r1c12 param='start_r1c12_q-start_r1c12_qb'
-.save v(xsram.xarray.xcell_r1c13.q) v(xsram.xarray.xcell_r1c13.qb)
-.meas tran start_r1c13_q find v(xsram.xarray.xcell_r1c13.q) at=140n
-.meas tran start_r1c13_qb find v(xsram.xarray.xcell_r1c13.qb) at=140n
-.meas tran start_r1c13 param='start_r1c13_q-start_r1c13_qb'
-.save v(xsram.xarray.xcell_r1c14.q) v(xsram.xarray.xcell_r1c14.qb)
-.meas tran start_r1c14_q find v(xsram.xarray.xcell_r1c14.q) at=140n
-.meas tran start_r1c14_qb find v(xsram.xarray.xcell_r1c14.qb) at=140n
-.meas tran start_r1c14 param='start_r1c14_q-start_r1c14_qb'
-.save v(xsram.xarray.xcell_r1c15.q) v(xsram.xarray.xcell_r1c15.qb)
-.meas tran start_r1c15_q find v(xsram.xarray.xcell_r1c15.q) at=140n
-.meas tran start_r1c15_qb find v(xsram.xarray.xcell_r1c15.qb) at=140n
-.meas tran start_r1c15 param='start_r1c15_q-start_r1c15_qb'
-.save v(xsram.xarray.xcell_r2c0.q) v(xsram.xarray.xcell_r2c0.qb)
-.meas tran start_r2c0_q find v(xsram.xarray.xcell_r2c0.q) at=140n
-.meas tran start_r2c0_qb find v(xsram.xarray.xcell_r2c0.qb) at=140n
-.meas tran start_r2c0 param='start_r2c0_q-start_r2c0_qb'
-.save v(xsram.xarray.xcell_r2c1.q) v(xsram.xarray.xcell_r2c1.qb)
-.meas tran start_r2c1_q find v(xsram.xarray.xcell_r2c1.q) at=140n
-.meas tran start_r2c1_qb find v(xsram.xarray.xcell_r2c1.qb) at=140n
-.meas tran start_r2c1 param='start_r2c1_q-start_r2c1_qb'
-.save v(xsram.xarray.xcell_r2c2.q) v(xsram.xarray.xcell_r2c2.qb)
-.meas tran start_r2c2_q find v(xsram.xarray.xcell_r2c2.q) at=140n
-.meas tran start_r2c2_qb find v(xsram.xarray.xcell_r2c2.qb) at=140n
-.meas tran start_r2c2 param='start_r2c2_q-start_r2c2_qb'
-.save v(xsram.xarray.xcell_r2c3.q) v(xsram.xarray.xcell_r2c3.qb)
-.meas tran start_r2c3_q find v(xsram.xarray.xcell_r2c3.q) at=140n
-.meas tran start_r2c3_qb find v(xsram.xarray.xcell_r2c3.qb) at=140n
-.meas tran start_r2c3 param='start_r2c3_q-start_r2c3_qb'
-.save v(xsram.xarray.xcell_r2c4.q) v(xsram.xarray.xcell_r2c4.qb)
-.meas tran start_r2c4_q find v(xsram.xarray.xcell_r2c4.q) at=140n
-.meas tran start_r2c4_qb find v(xsram.xarray.xcell_r2c4.qb) at=140n
-.meas tran start_r2c4 param='start_r2c4_q-start_r2c4_qb'
-.save v(xsram.xarray.xcell_r2c5.q) v(xsram.xarray.xcell_r2c5.qb)
-.meas tran start_r2c5_q find v(xsram.xarray.xcell_r2c5.q) at=140n
-.meas tran start_r2c5_qb find v(xsram.xarray.xcell_r2c5.qb) at=140n
-.meas tran start_r2c5 param='start_r2c5_q-start_r2c5_qb'
-.save v(xsram.xarray.xcell_r2c6.q) v(xsram.xarray.xcell_r2c6.qb)
-.meas tran start_r2c6_q find v(xsram.xarray.xcell_r2c6.q) at=140n
-.meas tran start_r2c6_qb find v(xsram.xarray.xcell_r2c6.qb) at=140n
-.meas tran start_r2c6 param='start_r2c6_q-start_r2c6_qb'
-.save v(xsram.xarray.xcell_r2c7.q) v(xsram.xarray.xcell_r2c7.qb)
-.meas tran start_r2c7_q find v(xsram.xarray.xcell_r2c7.q) at=140n
-.meas tran start_r2c7_qb find v(xsram.xarray.xcell_r2c7.qb) at=140n
-.meas tran start_r2c7 param='start_r2c7_q-start_r2c7_qb'
-.save v(xsram.xarray.xcell_r2c8.q) v(xsram.xarray.xcell_r2c8.qb)
-.meas tran start_r2c8_q find v(xsram.xarray.xcell_r2c8.q) at=140n
-.meas tran start_r2c8_qb find v(xsram.xarray.xcell_r2c8.qb) at=140n
-.meas tran start_r2c8 param='start_r2c8_q-start_r2c8_qb'
-.save v(xsram.xarray.xcell_r2c9.q) v(xsram.xarray.xcell_r2c9.qb)
-.meas tran start_r2c9_q find v(xsram.xarray.xcell_r2c9.q) at=140n
-.meas tran start_r2c9_qb find v(xsram.xarray.xcell_r2c9.qb) at=140n
-.meas tran start_r2c9 param='start_r2c9_q-start_r2c9_qb'
-.save v(xsram.xarray.xcell_r2c10.q) v(xsram.xarray.xcell_r2c10.qb)
-.meas tran start_r2c10_q find v(xsram.xarray.xcell_r2c10.q) at=140n
-.meas tran start_r2c10_qb find v(xsram.xarray.xcell_r2c10.qb) at=140n
-.meas tran start_r2c10 param='start_r2c10_q-start_r2c10_qb'
-.save v(xsram.xarray.xcell_r2c11.q) v(xsram.xarray.xcell_r2c11.qb)
-.meas tran start_r2c11_q find v(xsram.xarray.xcell_r2c11.q) at=140n
-.meas tran start_r2c11_qb find v(xsram.xarray.xcell_r2c11.qb) at=140n
-.meas tran start_r2c11 param='start_r2c11_q-start_r2c11_qb'
-.save v(xsram.xarray.xcell_r2c12.q) v(xsram.xarray.xcell_r2c12.qb)
-.meas tran start_r2c12_q find v(xsram.xarray.xcell_r2c12.q) at=140n
-.meas tran start_r2c12_qb find v(xsram.xarray.xcell_r2c12.qb) at=140n
-.meas tran start_r2c12 param='start_r2c12_q-start_r2c12_qb'
-.save v(xsram.xarray.xcell_r2c13.q) v(xsram.xarray.xcell_r2c13.qb)
-.meas tran start_r2c13_q find v(xsram.xarray.xcell_r2c13.q) at=140n
-.meas tran start_r2c13_qb find v(xsram.xarray.xcell_r2c13.qb) at=140n
-.meas tran start_r2c13 param='start_r2c13_q-start_r2c13_qb'
-.save v(xsram.xarray.xcell_r2c14.q) v(xsram.xarray.xcell_r2c14.qb)
-.meas tran start_r2c14_q find v(xsram.xarray.xcell_r2c14.q) at=140n
-.meas tran start_r2c14_qb find v(xsram.xarray.xcell_r2c14.qb) at=140n
-.meas tran start_r2c14 param='start_r2c14_q-start_r2c14_qb'
-.save v(xsram.xarray.xcell_r2c15.q) v(xsram.xarray.xcell_r2c15.qb)
-.meas tran start_r2c15_q find v(xsram.xarray.xcell_r2c15.q) at=140n
-.meas tran start_r2c15_qb find v(xsram.xarray.xcell_r2c15.qb) at=140n
-.meas tran start_r2c15 param='start_r2c15_q-start_r2c15_qb'
-.save v(xsram.xarray.xcell_r3c0.q) v(xsram.xarray.xcell_r3c0.qb)
-.meas tran start_r3c0_q find v(xsram.xarray.xcell_r3c0.q) at=140n
-.meas tran start_r3c0_qb find v(xsram.xarray.xcell_r3c0.qb) at=140n
-.meas tran start_r3c0 param='start_r3c0_q-start_r3c0_qb'
-.save v(xsram.xarray.xcell_r3c1.q) v(xsram.xarray.xcell_r3c1.qb)
-.meas tran start_r3c1_q find v(xsram.xarray.xcell_r3c1.q) at=140n
-.meas tran start_r3c1_qb find v(xsram.xarray.xcell_r3c1.qb) at=140n
-.meas tran start_r3c1 param='start_r3c1_q-start_r3c1_qb'
-.save v(xsram.xarray.xcell_r3c2.q) v(xsram.xarray.xcell_r3c2.qb)
-.meas tran start_r3c2_q find v(xsram.xarray.xcell_r3c2.q) at=140n
-.meas tran start_r3c2_qb find v(xsram.xarray.xcell_r3c2.qb) at=140n
-.meas tran start_r3c2 param='start_r3c2_q-start_r3c2_qb'
-.save v(xsram.xarray.xcell_r3c3.q) v(xsram.xarray.xcell_r3c3.qb)
-.meas tran start_r3c3_q find v(xsram.xarray.xcell_r3c3.q) at=140n
-.meas tran start_r3c3_qb find v(xsram.xarray.xcell_r3c3.qb) at=140n
-.meas tran start_r3c3 param='start_r3c3_q-start_r3c3_qb'
-.save v(xsram.xarray.xcell_r3c4.q) v(xsram.xarray.xcell_r3c4.qb)
-.meas tran start_r3c4_q find v(xsram.xarray.xcell_r3c4.q) at=140n
-.meas tran start_r3c4_qb find v(xsram.xarray.xcell_r3c4.qb) at=140n
-.meas tran start_r3c4 param='start_r3c4_q-start_r3c4_qb'
-.save v(xsram.xarray.xcell_r3c5.q) v(xsram.xarray.xcell_r3c5.qb)
-.meas tran start_r3c5_q find v(xsram.xarray.xcell_r3c5.q) at=140n
-.meas tran start_r3c5_qb find v(xsram.xarray.xcell_r3c5.qb) at=140n
-.meas tran start_r3c5 param='start_r3c5_q-start_r3c5_qb'
-.save v(xsram.xarray.xcell_r3c6.q) v(xsram.xarray.xcell_r3c6.qb)
-.meas tran start_r3c6_q find v(xsram.xarray.xcell_r3c6.q) at=140n
-.meas tran start_r3c6_qb find v(xsram.xarray.xcell_r3c6.qb) at=140n
-.meas tran start_r3c6 param='start_r3c6_q-start_r3c6_qb'
-.save v(xsram.xarray.xcell_r3c7.q) v(xsram.xarray.xcell_r3c7.qb)
-.meas tran start_r3c7_q find v(xsram.xarray.xcell_r3c7.q) at=140n
-.meas tran start_r3c7_qb find v(xsram.xarray.xcell_r3c7.qb) at=140n
-.meas tran start_r3c7 param='start_r3c7_q-start_r3c7_qb'
-.save v(xsram.xarray.xcell_r3c8.q) v(xsram.xarray.xcell_r3c8.qb)
-.meas tran start_r3c8_q find v(xsram.xarray.xcell_r3c8.q) at=140n
-.meas tran start_r3c8_qb find v(xsram.xarray.xcell_r3c8.qb) at=140n
-.meas tran start_r3c8 param='start_r3c8_q-start_r3c8_qb'
-.save v(xsram.xarray.xcell_r3c9.q) v(xsram.xarray.xcell_r3c9.qb)
-.meas tran start_r3c9_q find v(xsram.xarray.xcell_r3c9.q) at=140n
-.meas tran start_r3c9_qb find v(xsram.xarray.xcell_r3c9.qb) at=140n
-.meas tran start_r3c9 param='start_r3c9_q-start_r3c9_qb'
-.save v(xsram.xarray.xcell_r3c10.q) v(xsram.xarray.xcell_r3c10.qb)
-.meas tran start_r3c10_q find v(xsram.xarray.xcell_r3c10.q) at=140n
-.meas tran start_r3c10_qb find v(xsram.xarray.xcell_r3c10.qb) at=140n
-.meas tran start_r3c10 param='start_r3c10_q-start_r3c10_qb'
-.save v(xsram.xarray.xcell_r3c11.q) v(xsram.xarray.xcell_r3c11.qb)
-.meas tran start_r3c11_q find v(xsram.xarray.xcell_r3c11.q) at=140n
-.meas tran start_r3c11_qb find v(xsram.xarray.xcell_r3c11.qb) at=140n
-.meas tran start_r3c11 param='start_r3c11_q-start_r3c11_qb'
-.save v(xsram.xarray.xcell_r3c12.q) v(xsram.xarray.xcell_r3c12.qb)
-.meas tran start_r3c12_q find v(xsram.xarray.xcell_r3c12.q) at=140n
-.meas tran start_r3c12_qb find v(xsram.xarray.xcell_r3c12.qb) at=140n
-.meas tran start_r3c12 param='start_r3c12_q-start_r3c12_qb'
-.save v(xsram.xarray.xcell_r3c13.q) v(xsram.xarray.xcell_r3c13.qb)
-.meas tran start_r3c13_q find v(xsram.xarray.xcell_r3c13.q) at=140n
-.meas tran start_r3c13_qb find v(xsram.xarray.xcell_r3c13.qb) at=140n
-.meas tran start_r3c13 param='start_r3c13_q-start_r3c13_qb'
-.save v(xsram.xarray.xcell_r3c14.q) v(xsram.xarray.xcell_r3c14.qb)
-.meas tran start_r3c14_q find v(xsram.xarray.xcell_r3c14.q) at=140n
-.meas tran start_r3c14_qb find v(xsram.xarray.xcell_r3c14.qb) at=140n
-.meas tran start_r3c14 param='start_r3c14_q-start_r3c14_qb'
-.save v(xsram.xarray.xcell_r3c15.q) v(xsram.xarray.xcell_r3c15.qb)
-.meas tran start_r3c15_q find v(xsram.xarray.xcell_r3c15.q) at=140n
-.meas tran start_r3c15_qb find v(xsram.xarray.xcell_r3c15.qb) at=140n
-.meas tran start_r3c15 param='start_r3c15_q-start_r3c15_qb'

@@ -68,7 +68,7 @@ def column_accesses():
 
 PATTERNS = {"macro": macro_accesses, "power": power_accesses, "short": short_accesses,
             "column": column_accesses}
-STARTS   = {"macro": True, "power": True, "short": True, "column": True}
+STARTS   = {"macro": True, "power": False, "short": True, "column": True}
 
 
 # ------------------------------------------------------------------------------
@@ -243,7 +243,7 @@ def main(arguments=None):
     starts = STARTS[options.name]
     with open(os.path.join(options.out, f"stim_{options.name}.inc"), "w") as handle:
         handle.write("\n".join(include_lines(options.name, accesses, starts)) + "\n")
-    if any(kind == "R" for kind, _, _ in accesses):
+    if starts and any(kind == "R" for kind, _, _ in accesses):
         with open(os.path.join(options.out, f"stim_{options.name}.expect"), "w") as handle:
             handle.write("\n".join(expect_lines(options.name, accesses, starts)) + "\n")
     return 0

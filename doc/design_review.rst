@@ -31,97 +31,97 @@ its state in this release. A state of *open* names what is still missing.
      - Capture at h0 with precharge released, word lines from h1
      - ``macro`` in address order at every corner; ``column`` writes row 1,
        row 2 with the complement, reads row 1
-     - STATE_R1
+     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: PATTERN_STATE. ``column``: COLUMN_STATE
    * - R2
      - Skewed corners at the wrong temperatures, so the worst write and read
        (slow NMOS, cold) were never run
      - serious
      - fs at 0 C and sf at 70 C, both at 0.55 V
      - ``pattern`` and ``hold_snm`` at all five corners
-     - STATE_R2
+     - Corners as fixed. ``hold_snm`` met at all five corners (worst 101.2 mV at fs, 50 samples). ``pattern``: PATTERN_CORNERS
    * - R3
      - Minimum devices carry about 55 mV of threshold sigma, which the margins
        ignored
      - serious
      - Cell core and sense pair sized from the kit's sigma (mismatch table)
      - ``hold_snm`` (50 samples), ``sa_offset`` (40 samples)
-     - STATE_R3
+     - Met: ``hold_snm`` as above, ``sa_offset`` 8.75 mV sigma over 40 samples
    * - R4
      - Column bench without the sequencer, bridges, buffers and decoder
      - serious
      - Column bench holds the whole read path and 16 columns of enable load
      - ``read_access`` at ss, with ``split_mv``
-     - STATE_R4
+     - Bench built as fixed; COLUMN_STATE
    * - R5
      - One tile netlist cannot serve both LVS and simulation of the wells
      - serious
      - Transistor-only ``cell10t`` and ``tile4x4``, with ``cell10t_wells``
        and ``tile4x4_wells`` beside them in every bench
      - ``tests/test_wells_views.py``; tile DRC and LVS
-     - STATE_R5
+     - Views separate and the test passes. Tile DRC and LVS open, as the tile is not drawn
    * - R6
      - DTMOS and swapped bodies run 0.55 to 0.65 V of forward bias, beyond the
        models' fitted 0.3 V
      - serious
      - Sizing sweeps extend to 0.65 V and mark the extrapolated rows
      - gm/ID table; a run at fs, 0 C with NMOS forward bias limited to 0.3 V
-     - STATE_R6
+     - Tables sweep to 0.65 V and mark the extrapolated rows. The limited-bias run is open (pending)
    * - R7
      - The kit's 1 um\ :sup:`2` bipolar test structures overload the word lines
      - serious
      - Project model cards scaled to the drawn emitters, no junction
        capacitance
      - ``power`` at tt and ``hold`` at ff with the wells views
-     - STATE_R7
+     - Project cards in ``cell10t_wells``. ``hold``: HOLD_STATE; ``power``: POWER_STATE. The forward-current run is open (pending)
    * - R8
      - Array runs could exceed the bench time-out
      - serious
      - CPU time measured on a four-access run, explicit TMAX, saved nets only
      - CPU time record in the datasheet
-     - STATE_R8
+     - CPU_STATE
    * - R9
      - An 80 MHz sequencer on 1.8 V would outspend the macro
      - serious
      - 40 MHz on both edges, static, on the digital rail
      - ``flow`` power figure
-     - STATE_R9
+     - Sequencer as fixed. The flow and its power figure are open (pending)
    * - R10
      - An LVT read driver raises hold leakage
      - minor
      - Flavour of MN7 and MN8 chosen by read current against hold leakage
      - ``hold_current`` at ff
-     - STATE_R10
+     - LVT chosen: 421 nA of read current at fs, 0 C against 34 nA for nfet_01v8, for 12 pA more hold leakage a cell. ``hold_current``: HOLD_STATE
    * - R11
      - XSPICE bridge defaults of 1 ns eat the read budget
      - minor
      - Explicit bridge delays and edges
      - ``read_access`` at ss
-     - STATE_R11
+     - Bridge delays and edges set in ``seq_harness.inc``. ``read_access`` at ss: COLUMN_STATE
    * - C1
      - With CS held high the sequencer restarts at 100 ns and leaves 12.5 ns
        of precharge
      - serious
      - Sequencer busy until h15, precharge from h7 to the next h0
      - ``macro`` and ``column`` hold CS high through back-to-back accesses
-     - STATE_C1
+     - Already handled: the sequencer is busy until h15, so with CS held high the next capture is at h16 and precharge lasts 112.5 ns. Every pattern holds CS high
    * - C2
      - The read-current floor ignores cell mismatch
      - serious
      - MN5 to MN8 sized so that a 3.5 sigma slow read path clears the sense
        amplifier's worst offset
      - ``iread`` with 50 samples at ss and fs (row ``read_split``)
-     - STATE_C2
+     - Fixed: the row missed at fs (43.3 mV) with 1.0/0.5 um read drivers, which are now 1.68/0.5 um (118.5 mV at fs, 210.5 mV at ss)
    * - C3
      - A checkerboard passes with A[3:1] dead or two rows open
      - serious
      - The macro run follows the checkerboard with a distinct word at every
        address and reads all 16 back
      - ``macro``
-     - STATE_C3
+     - Fixed: the checkerboard is followed by a different word at each address and all 16 are read back. ``bit_errors`` counts both passes
    * - C4
      - The macro never has to overwrite a stored bit
      - serious
      - Every cell starts at the complement of its first written bit, checked
        before the first write
      - ``macro`` at every corner
-     - STATE_C4
+     - Fixed: every cell starts by .ic at the complement of its first written bit at every corner, and the read-back fails the run if any cell is not in that state 10 ns before the first capture

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# test_stimulus.py    access patterns and their expected read-back
+# ------------------------------------------------------------------------------
+
+import importlib.util
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("stimulus", "benches/stimulus.py")
+stimulus = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stimulus)
+
+
+def test_the_second_pass_gives_every_address_its_own_word():
+    words = [stimulus.distinct(address) for address in range(16)]
+    assert len(set(words)) == 16
+    assert stimulus.distinct(0) == 0xF0F0 and stimulus.distinct(5) == 0xA5A5
+
+
+def test_each_address_bit_changes_the_second_word():
+    for bit in range(4):
+        assert stimulus.distinct(0) != stimulus.distinct(1 << bit)
+
+
+def test_the_macro_writes_then_reads_every_address_twice():
+    accesses = stimulus.macro_accesses()
+    assert len(accesses) == 64
+    assert [kind for kind, _, _ in accesses[:16]] == ["W"] * 16
+    assert [address for _, address, _ in accesses[16:32]] == list(range(16))
+    first, reads = stimulus.stored_words(accesses)
+    assert [word for _, _, word in reads[:2]] == [0x5555, 0xAAAA]
+    assert [word for _, _, word in reads[16:18]] == [0xF0F0, 0xE1E1]
+
+
+def test_cells_start_at_the_complement_of_their_first_write():
+    first, _ = stimulus.stored_words([("W", 3, 0x00FF), ("R", 3, None)])
+    lines = stimulus.include_lines("case", [("W", 3, 0x00FF), ("R", 3, None)], True)
+    ic = [line for line in lines if line.startswith(".ic") and "xcell_r3c0." in line]
+    assert ic == [".ic v(xsram.xarray.xcell_r3c0.q)=0 v(xsram.xarray.xcell_r3c0.qb)={vdd}"]
+    expect = stimulus.expect_lines("case", [("W", 3, 0x00FF), ("R", 3, None)], True)
+    assert "start 3 0 0" in expect and "start 3 8 1" in expect
+
+
+def test_cs_rises_just_before_the_first_capture_and_stays_high():
+    changes = stimulus.inputs(stimulus.short_accesses())
+    rises = [time for time, level in changes["CS"] if level]
+    assert rises[0] == stimulus.capture_ns(0) - stimulus.SELECT_NS
+    assert 0 < stimulus.SELECT_NS < stimulus.PERIOD_NS / 2
+    assert changes["CS"][-1] == (stimulus.capture_ns(4) - stimulus.SETUP_NS, 0)
+
+
+def test_a_read_before_any_write_fails():
+    with pytest.raises(ValueError):
+        stimulus.stored_words([("R", 2, None)])
