@@ -92,6 +92,7 @@ check: all test signoff
 
 macro: all
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/macro
+	cat build/macro/spec/macro/tt/post.log
 
 clean:
 	rm -rf build

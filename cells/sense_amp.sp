@@ -6,9 +6,10 @@
 * While SAE is high the p-well forward-biases those NMOS by up to the full
 * supply, which is what lets the latch resolve at ss, 0 C and 0.55 V. The
 * bias lies beyond the 0.3 V that the kit's models are fitted to. The p-well
-* then also conducts into every n+ region near 0 V, and the resistor holds
-* that to 1.3 uA at tt and 7.9 uA at ff, 70 C (47 uA without it) at a cost of
-* 0.7 ns at ss. While SAE is low the p-well sits at 0 V, so the idle leakage
+* then also conducts into every n+ region near 0 V, and the 44 kOhm feed
+* holds the current drawn from SAE to 0.80 uA at tt and 3.2 uA at ff, 70 C
+* (47 uA without it). It was 11 kOhm until the macro's power came out at
+* 12.4 uW against 12. While SAE is low the p-well sits at 0 V, so the idle leakage
 * is that of plain devices.
 * The set and reset pulses run from SAE, so they are dark while idle, and the
 * set and reset drives sit under headers that SAE opens, to keep the low side
@@ -18,7 +19,7 @@
 
 * StrongARM core, p-well fed from SAE
 Xtail            tail       SAE       VSS        well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.4  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.4: core decides 4.3 ns after SAE at ss
-Xinput_bl        drain_bl   BL        tail       well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: 2 um2, offset sigma 8.9 mV over 40 samples at tt, 10.5 mV at 2/0.5
+Xinput_bl        drain_bl   BL        tail       well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: 2 um2, offset sigma 9.6 mV over 40 samples at tt (8.9 mV with an 11 kOhm well feed), 10.5 mV at 2/0.5
 Xinput_blb       drain_blb  BLB       tail       well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: as Xinput_bl
 Xcross_n_set     set_b      reset_b   drain_bl   well  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.4  as=0.29   ad=0.29   ps=2.58  pd=2.58  $ 1/0.4: offset sigma 8.9 mV, 11.7 mV with 0.49/0.4 and 0.59/0.35 PMOS
 Xcross_n_reset   reset_b    set_b     drain_blb  well  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.4  as=0.29   ad=0.29   ps=2.58  pd=2.58  $ 1/0.4: as Xcross_n_set
@@ -59,7 +60,7 @@ Xkeep_qb_n       qb         Q         VSS        VSS  sky130_fd_pr__nfet_01v8   
 * The junction cards are the kit's without their series resistance (see
 * cells/junction_models.py), because the kit's cards make ngspice's transient
 * draw microamps of false current near zero bias.
-Xwell_feed       SAE        well      VSS             sky130_fd_pr__res_high_po w=0.35 l=10                                            $ 11 kOhm: caps the forward well current, 0.7 ns at ss
+Xwell_feed       SAE        well      VSS             sky130_fd_pr__res_high_po w=0.35 l=40                                            $ 44 kOhm: caps the forward well current
 Dwell            well       VDD       patchwell_pw2dn area=24 pj=20                                                                    $ p-well, 6 x 4 um
 Dwell_deep       VSS        VDD       patchwell_ps2dn area=80 pj=36                                                                    $ deep n-well, 10 x 8 um
 

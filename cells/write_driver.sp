@@ -4,8 +4,8 @@
 * The pull-down NMOS sit in a p-well (net well) inside a deep n-well at VDD,
 * fed from WDEN through 11 kOhm of poly, so a write forward-biases them by up
 * to the full supply. That bias lies beyond the 0.3 V that the kit's models
-* are fitted to. The resistor holds the forward well current to 0.64 uA at tt
-* and 6.2 uA at ff, 70 C (32 uA without it). While WDEN is low the p-well
+* are fitted to. The 44 kOhm feed holds the current drawn from WDEN to
+* 0.38 uA at tt and 2.1 uA at ff, 70 C (32 uA without it). While WDEN is low the p-well
 * sits at 0 V and the devices are plain.
 * The data inverter takes its supply from WDEN, so it is dark while idle
 * whatever D holds. One enable device serves both sides, because only one
@@ -26,7 +26,7 @@ Xenable     common  WDEN    VSS     well  sky130_fd_pr__nfet_01v8_lvt w=6    l=0
 
 * Wells, one column's share
 * The junction cards are those of sense_amp.sp.
-Xwell_feed  WDEN    well    VSS   sky130_fd_pr__res_high_po w=0.35 l=10                                                        $ 11 kOhm: caps the forward well current, 0.1 ns at ss
+Xwell_feed  WDEN    well    VSS   sky130_fd_pr__res_high_po w=0.35 l=40                                                        $ 44 kOhm: caps the forward well current
 Dwell       well    VDD     patchwell_pw2dn area=16 pj=16                                                                      $ p-well, 4 x 4 um
 Dwell_deep  VSS     VDD     patchwell_ps2dn area=60 pj=32                                                                      $ deep n-well, 10 x 6 um
 

@@ -31,14 +31,14 @@ its state in this release. A state of *open* names what is still missing.
      - Capture at h0 with precharge released, word lines from h1
      - ``macro`` in address order at every corner; ``column`` writes row 1,
        row 2 with the complement, reads row 1
-     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: PATTERN_STATE. ``column``: COLUMN_STATE
+     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error. ``column``: read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
    * - R2
      - Skewed corners at the wrong temperatures, so the worst write and read
        (slow NMOS, cold) were never run
      - serious
      - fs at 0 C and sf at 70 C, both at 0.55 V
      - ``pattern`` and ``hold_snm`` at all five corners
-     - Corners as fixed. ``hold_snm`` met at all five corners (worst 101.2 mV at fs, 50 samples). ``pattern``: PATTERN_CORNERS
+     - Corners as fixed. ``hold_snm`` met at all five corners (worst 101.2 mV at fs, 50 samples). ``pattern``: met at all five corners
    * - R3
      - Minimum devices carry about 55 mV of threshold sigma, which the margins
        ignored
@@ -51,7 +51,7 @@ its state in this release. A state of *open* names what is still missing.
      - serious
      - Column bench holds the whole read path and 16 columns of enable load
      - ``read_access`` at ss, with ``split_mv``
-     - Bench built as fixed; COLUMN_STATE
+     - Bench built as fixed; read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
    * - R5
      - One tile netlist cannot serve both LVS and simulation of the wells
      - serious
@@ -72,13 +72,13 @@ its state in this release. A state of *open* names what is still missing.
      - Project model cards scaled to the drawn emitters, no junction
        capacitance
      - ``power`` at tt and ``hold`` at ff with the wells views
-     - Project cards in ``cell10t_wells``. ``hold``: HOLD_STATE; ``power``: POWER_STATE. The forward-current run is open (pending)
+     - Project cards in ``cell10t_wells``. ``hold``: met, 0.64 uA at ff; ``power``: met, 11.6 uW at tt after the amplifier and driver well feeds went from 11 to 44 kohm. The forward-current run is open (pending)
    * - R8
      - Array runs could exceed the bench time-out
      - serious
      - CPU time measured on a four-access run, explicit TMAX, saved nets only
      - CPU time record in the datasheet
-     - CPU_STATE
+     - A four-access run: 1821 time points, 74 s with KLU and TMAX 2.5 ns. One ``macro`` corner: about 21 minutes beside six other runs. The whole CI run is recorded in the README
    * - R9
      - An 80 MHz sequencer on 1.8 V would outspend the macro
      - serious
@@ -90,13 +90,13 @@ its state in this release. A state of *open* names what is still missing.
      - minor
      - Flavour of MN7 and MN8 chosen by read current against hold leakage
      - ``hold_current`` at ff
-     - LVT chosen: 421 nA of read current at fs, 0 C against 34 nA for nfet_01v8, for 12 pA more hold leakage a cell. ``hold_current``: HOLD_STATE
+     - LVT chosen: 421 nA of read current at fs, 0 C against 34 nA for nfet_01v8, for 12 pA more hold leakage a cell. ``hold_current``: met, 0.64 uA at ff
    * - R11
      - XSPICE bridge defaults of 1 ns eat the read budget
      - minor
      - Explicit bridge delays and edges
      - ``read_access`` at ss
-     - Bridge delays and edges set in ``seq_harness.inc``. ``read_access`` at ss: COLUMN_STATE
+     - Bridge delays and edges set in ``seq_harness.inc``. ``read_access`` at ss: read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
    * - C1
      - With CS held high the sequencer restarts at 100 ns and leaves 12.5 ns
        of precharge

@@ -38,6 +38,47 @@ the one that stands in the netlists.
        divided by the area, under a milliohm for a cell's few um\ :sup:`2`
      - The junctions use the kit's cards without the series resistance,
        typed out by ``cells/junction_models.py``
+   * - rowdec
+     - At ss only the first access worked, and no later row opened
+     - The address complements came from LVT PMOS inverters on VDD and settled
+       about 40 ns after h0, while the NAND4 evaluates at h1
+     - Both polarities of every address line come from the digital side at
+       1.8 V, so the decoder needs no inverters of its own
+   * - rowdec
+     - With fast address lines the chosen row still did not open at ss
+     - The rail step at h1 coupled into the chosen row's NAND output and
+       lifted it to 0.47 V, which an LVT stack with 0.55 V gates could not
+       pull back
+     - The NAND4 stack is nfet_01v8 with the 1.8 V address lines on its
+       gates, so it also shifts the level
+   * - rowdec
+     - A write at ss took 49.7 ns from WWL to the rising node at 0.9 VDD
+     - WWLB, the row n-well, fell slowly through an NMOS with its body at
+       ground and 0.55 V on its gate, so the pull-ups gained their forward
+       bias late
+     - The WWLB pull-down is a DTMOS in the row's WWL p-well (20.5 ns at ss)
+   * - rowdec
+     - WL reached 90 % 14 ns after h1 at fs
+     - The driver-gate pull-down was an NMOS with its body at ground and
+       0.55 V on its gate
+     - DTMOS pull-down in its own p-well and wider drivers (4.2 ns at fs,
+       7.3 ns at ss)
+   * - rowdec
+     - Word lines hung at 0.2 to 0.3 V for about 100 ns after an access at ss
+     - Narrow clear and hold-down devices with 0.55 V gates
+     - Clears with 1.8 V gates and wider hold-downs
+   * - ctrl_buffers
+     - SAE did not fall between reads at ss
+     - About 1.4 pF of SAE load on an LVT pull-down with a 0.55 V gate
+     - NMOS push-pull drivers whose gates take the 1.8 V line and its
+       complement
+   * - sense_amp, write_driver
+     - The macro drew 12.4 uW at tt with alternating writes and reads,
+       against 12 uW
+     - The forward current of the amplifiers' and drivers' p-wells, fed from
+       SAE and WDEN through 11 kohm, was about a third of each column's
+       charge per access
+     - Both feeds are 44 kohm
    * - sense_amp
      - A plain StrongARM stalled at ss, 0 C, 0.55 V
      - Input pair and latch below threshold at a VDD common mode
@@ -78,6 +119,18 @@ circuits.
        edge passed through an unknown. Icarus counts 0 to x and x to 1 as two
        rising edges
      - One threshold at half the rail (in_low = in_high = 0.9 V)
+   * - seq_harness
+     - The column bench stalled at the first output change of the sequencer
+     - d_cosim under Icarus stalls once the output vector is wider than
+       32 bits
+     - The sequencer keeps its 25 outputs, and the complements come from
+       inverters of the digital rail in the harness
+   * - macro
+     - The full macro run at tt ran past 40 minutes with other runs beside it
+     - Small steps at every clock edge from a 5 ps pole at each bridge input,
+       a 1 ns TMAX and the default sparse solver
+     - Input poles removed, TMAX 2.5 ns and KLU (a four-access run from 152 s
+       to 74 s)
    * - stimulus
      - Words read back from the wrong access
      - An idle sequencer starts at the first rising edge that sees CS, so an
