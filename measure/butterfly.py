@@ -9,6 +9,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -128,3 +129,17 @@ def run_folder():
     if not folder:
         raise CurveError("SIGNOFF_DIR is not set")
     return folder
+
+
+def report(tool, figure, first_file, second_file, margin):
+    """Prints one margin from two curves in the run folder, in mV; returns the exit code."""
+    try:
+        folder = run_folder()
+        first = read_curve(os.path.join(folder, first_file))
+        second = read_curve(os.path.join(folder, second_file))
+        value = margin(first, second)
+    except CurveError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    print(f"{figure} = {value * 1e3:.2f}")
+    return 0
