@@ -89,10 +89,11 @@ The whole-array benches are the long ones. A four-access macro run at tt took
 1821 time points and 74 s of analysis on one core with KLU and a TMAX of
 2.5 ns. One full `macro` corner (64 accesses, 12.9 us) took about 21 minutes
 of wall time on one core while the other four corners, `power` and `column`
-ran beside it on the same 8-core machine. The whole CI run is recorded
-below.
-
-CI_TIME
+ran beside it on the same 8-core machine. The whole of `.ci/run` on a clean
+clone with an empty HOME took 25.5 minutes of wall time on that machine: about
+5 minutes to build (most of it the sizing sweeps) and test, and 1252 s for
+`signoff run`, which ran its benches side by side and ended SIGNOFF OPEN with
+only the pending rows open.
 
 ## 4. Use
 
