@@ -9,7 +9,9 @@
 * then also conducts into every n+ region near 0 V, and the 44 kOhm feed
 * holds the current drawn from SAE to 0.80 uA at tt and 3.2 uA at ff, 70 C
 * (47 uA without it). It was 11 kOhm until the macro's power came out at
-* 12.4 uW against 12. While SAE is low the p-well sits at 0 V, so the idle leakage
+* 12.4 uW against 12. The timing figures beside the devices were taken on
+* this block alone with the 11 kOhm feed. With 44 kOhm, in the column bench at
+* ss, Q is valid 14.1 to 14.5 ns after SAE, against 12 ns in the read budget. While SAE is low the p-well sits at 0 V, so the idle leakage
 * is that of plain devices.
 * The set and reset pulses run from SAE, so they are dark while idle, and the
 * set and reset drives sit under headers that SAE opens, to keep the low side
@@ -44,11 +46,11 @@ Xreset_pulse_n   reset      reset_b   VSS        VSS  sky130_fd_pr__nfet_01v8_lv
 
 * Output latch drives
 Xset_head        set_top    enable_b  VDD        VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6  l=0.5  as=1.624  ad=1.624  ps=11.78 pd=11.78 $ 5.6/0.5: column idle 11.8 nA at ff 70 C, 8/0.5 adds 1.9 nA
-Xset_drive       Q          set_b     set_top    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.35 as=0.406  ad=0.406  ps=3.38  pd=3.38  $ 1.4/0.35: Q up 11.6 ns after SAE at ss, 5 fF load
+Xset_drive       Q          set_b     set_top    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.35 as=0.406  ad=0.406  ps=3.38  pd=3.38  $ 1.4/0.35: Q up 11.6 ns after SAE at ss with the 11 kOhm feed, 5 fF load
 Xreset_head      reset_top  enable_b  VDD        VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6  l=0.5  as=1.624  ad=1.624  ps=11.78 pd=11.78 $ 5.6/0.5: as Xset_head
 Xreset_drive     qb         reset_b   reset_top  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.35 as=0.406  ad=0.406  ps=3.38  pd=3.38  $ 1.4/0.35: as Xset_drive, equal loads on both outputs
 Xset_down        qb         set       VSS        VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.35 as=1.015  ad=1.015  ps=7.58  pd=7.58  $ 3.5/0.35: as Xreset_down
-Xreset_down      Q          reset     VSS        VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.35 as=1.015  ad=1.015  ps=7.58  pd=7.58  $ 3.5/0.35: Q down 10.8 ns after SAE at ss, 5 fF load
+Xreset_down      Q          reset     VSS        VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.35 as=1.015  ad=1.015  ps=7.58  pd=7.58  $ 3.5/0.35: Q down 10.8 ns after SAE at ss with the 11 kOhm feed, 5 fF load
 
 * Output latch keepers
 Xkeep_q_p        Q          qb        VDD        VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ 0.42/0.18: 43 nA at fs against 1.1 uA of Xreset_down, 0.08 nA idle at ff

@@ -5,7 +5,10 @@
 * fed from WDEN through 11 kOhm of poly, so a write forward-biases them by up
 * to the full supply. That bias lies beyond the 0.3 V that the kit's models
 * are fitted to. The 44 kOhm feed holds the current drawn from WDEN to
-* 0.38 uA at tt and 2.1 uA at ff, 70 C (32 uA without it). While WDEN is low the p-well
+* 0.38 uA at tt and 2.1 uA at ff, 70 C (32 uA without it). The timing
+* figures beside the devices were taken with the earlier 11 kOhm feed. With
+* 44 kOhm the column bench writes a cell in 21.3 ns at ss and 16.3 ns at fs,
+* counted from WWL as the write-time row counts it. While WDEN is low the p-well
 * sits at 0 V and the devices are plain.
 * The data inverter takes its supply from WDEN, so it is dark while idle
 * whatever D holds. One enable device serves both sides, because only one

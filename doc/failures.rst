@@ -140,6 +140,13 @@ circuits.
      - The start-state check failed with "no such vector"
      - A differential ``v(a,b)`` in ``.meas`` is not built from saved nodes
      - Each node is measured alone and the difference is a ``param`` measure
+   * - macro
+     - The start-state check read "failed" for every cell although the run
+       had measured each one
+     - In batch mode ngspice runs every ``.meas`` again after the
+       ``.control`` block, and the ``param`` measures fail on that pass; the
+       read-back takes the last value printed
+     - Each array deck ends its ``.control`` block with ``quit``
    * - hold
      - The held-data check failed to parse
      - ``>`` in a ``.control`` line is output redirection

@@ -2,8 +2,6 @@
 # column.py    read and write timing of the column bench
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -177,14 +175,8 @@ def write_figures(found, starts, vdd):
 # ------------------------------------------------------------------------------
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Read and write timing of the column bench.")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    parser.add_argument("--waves", default=str(Path(folder, "column.txt")))
-    parser.add_argument("--log", default=str(Path(folder, "run.log")))
-    parser.add_argument("--expect", default="benches/stim_column.expect")
-    parser.add_argument("--vdd", type=float, default=None)
-    options = parser.parse_args(arguments)
-    vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    options, vdd = readback.run_options("Read and write timing of the column bench.", "column.txt",
+                                        "benches/stim_column.expect", arguments)
 
     reads, starts = readback.expectations(options.expect)
     if not starts:

@@ -76,15 +76,22 @@ def start_errors(log, starts, vdd):
                or abs(found[(row, column)]) < 0.5 * vdd)
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Count bit errors of the macro read-back.")
+def run_options(description, waves, expect, arguments):
+    """Waveform, log, expectation and supply of one run, by default from signoff's run folder."""
+    parser = argparse.ArgumentParser(description=description)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    parser.add_argument("--waves", default=str(Path(folder, "readback.txt")))
+    parser.add_argument("--waves", default=str(Path(folder, waves)))
     parser.add_argument("--log", default=str(Path(folder, "run.log")))
-    parser.add_argument("--expect", default="benches/stim_macro.expect")
+    parser.add_argument("--expect", default=expect)
     parser.add_argument("--vdd", type=float, default=None)
     options = parser.parse_args(arguments)
     vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    return options, vdd
+
+
+def main(arguments=None):
+    options, vdd = run_options("Count bit errors of the macro read-back.", "readback.txt",
+                               "benches/stim_macro.expect", arguments)
 
     reads, starts = expectations(options.expect)
     if starts:

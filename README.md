@@ -80,7 +80,10 @@ The design adds three rows of its own in `signoff/sram.toml`, listed below.
 | hold_data, cells lost in the hold run | 0 | 0 | ff | schematic | `hold` |
 
 The column bench was also run at fs outside sign-off: 53.1 ns read access,
-16.3 ns write time and no wrong bit. The power figure covers the macro's VDD
+16.3 ns write time and no wrong bit (schematic). Two steps of the read and
+write budgets are still over their shares at ss, though inside the limits:
+the word line reaches 90 % 7.2 ns after h1 (budget 6 ns), and Q is valid
+14.1 to 14.5 ns after SAE (budget 12 ns). The power figure covers the macro's VDD
 alone; the sequencer's power comes from the flow, which is not built yet.
 
 ## 3. CPU time
