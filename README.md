@@ -93,8 +93,8 @@ The whole-array benches are the long ones. A four-access macro run at tt took
 2.5 ns. One full `macro` corner (64 accesses, 12.9 us) took about 21 minutes
 of wall time on one core while the other four corners, `power` and `column`
 ran beside it on the same 8-core machine. The whole of `.ci/run` on a clean
-clone with an empty HOME took 25.5 minutes of wall time on that machine: about
-5 minutes to build (most of it the sizing sweeps) and test, and 1252 s for
+clone with an empty HOME took 26 minutes of wall time on that machine: about
+5 minutes to build (most of it the sizing sweeps) and test, and 1275 s for
 `signoff run`, which ran its benches side by side and ended SIGNOFF OPEN with
 only the pending rows open.
 
