@@ -1,19 +1,19 @@
 * ------------------------------------------------------------------------------
 * cell10t_wells.sp    well junctions and vertical bipolars of one cell
 * ------------------------------------------------------------------------------
-* Areas are one cell's share of an estimated drawn row, 5.0 um along the word
-* lines by 13.0 um along the bitlines. Perimeters count the two long edges of
-* each well stripe. The junctions use the kit's diode cards without their
-* series resistance (patchwell_*, typed out by cells/junction_models.py),
-* because the kit's 900 ohm um2 over a few um2 left a near-zero resistor that
-* made the transient report microamperes of false well current.
+* Areas are one cell's share of the drawn row (layout/tile4x4.py), 3.10 um
+* along the word lines by 12.985 um along the bitlines. Perimeters count the
+* two long edges of each well stripe. The junctions use the kit's diode cards
+* without their series resistance (patchwell_*, typed out by
+* cells/junction_models.py), because the kit's 900 ohm um2 over a few um2 left
+* a near-zero resistor that made the transient report microamperes of false
+* well current.
 *
-* Estimated drawn cell (um)
-*   WWL p-well, MN1 to MN4          5.0 x 2.6
-*   WL p-well, MN5 and MN6          5.0 x 2.4
-*   deep n-well share               5.0 x 7.0
-*   substrate gap, MN7 and MN8      5.0 x 4.5
-*   WWLB n-well, MP1 and MP2        5.0 x 1.5
+* Drawn cell share (um2), two rows sharing one deep n-well
+*   WWL p-well, MN1 to MN4          7.32
+*   WL p-well, MN5 and MN6          7.32
+*   deep n-well                    21.7
+*   WWLB n-well, MP1 and MP2        2.60
 
 .subckt cell10t_wells WL WWL WWLB VDD VSS
 
@@ -21,12 +21,12 @@
 * Well junctions
 * ------------------------------------------------------------------------------
 * p-wells to deep n-well, reverse or zero biased in every mode
-DWWLWELL  WWL DNW  patchwell_pw2dn area=13.0 pj=10.0
-DWLWELL   WL  DNW  patchwell_pw2dn area=12.0 pj=10.0
+DWWLWELL  WWL DNW  patchwell_pw2dn area=7.32 pj=6.2
+DWLWELL   WL  DNW  patchwell_pw2dn area=7.32 pj=6.2
 
 * substrate to deep n-well and to the WWLB n-well
-DDNWSUB   VSS DNW  patchwell_ps2dn area=35.0 pj=10.0
-DNWELLSUB VSS WWLB patchwell_pd2nw area=7.5  pj=10.0
+DDNWSUB   VSS DNW  patchwell_ps2dn area=21.7 pj=6.2
+DNWELLSUB VSS WWLB patchwell_pd2nw area=2.60 pj=6.2
 
 * Deep n-well tie, one square of n-well between the cell's VDD tap and its
 * share of the deep n-well

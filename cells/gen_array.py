@@ -18,17 +18,20 @@ TILE    = 4
 # ------------------------------------------------------------------------------
 # Wire estimate
 # ------------------------------------------------------------------------------
-# The cell is about 5.0 um wide along the word lines and 13.0 um tall along
-# the bitlines (see cell10t_wells.sp for the stack of wells). Minimum-width
-# metal with its neighbours and the crossing lines comes to about 0.15 fF/um.
-# The metal resistance (under 150 ohm end to end) is left out.
+# The drawn cell (layout/tile4x4.py) is 3.10 um along the word lines and
+# 12.985 um along the bitlines. The wire capacitance of each line is the
+# extracted tile's, per cell, less the well area capacitance that the wells
+# view carries: 4 x 8 and 8 x 4 tiles less the 4 x 4 one, so the tile's ends
+# cancel. The metal resistance (under 150 ohm end to end) is left out.
 
-PITCH_ROW_UM    = 5.0
-PITCH_COLUMN_UM = 13.0
-WIRE_FF_PER_UM  = 0.15
+PITCH_ROW_UM    = 3.10
+PITCH_COLUMN_UM = 12.985
+WIRE_FF_PER_CELL = {"BL": 1.80, "BLB": 1.80, "WL": 1.06, "WWL": 1.09, "WWLB": 0.73}
 
-BITLINE_FF  = ROWS * PITCH_COLUMN_UM * WIRE_FF_PER_UM
-WORDLINE_FF = COLUMNS * PITCH_ROW_UM * WIRE_FF_PER_UM
+# The extracted tile carries its wells' area capacitance, so its wells view
+# takes the cards without it.
+SIDES_CARDS = {"patchwell_pw2dn": "patchwell_pw2dn_sides", "patchwell_ps2dn": "patchwell_ps2dn_sides",
+               "patchwell_pd2nw": "patchwell_pd2nw_sides"}
 
 CELL_PORTS  = ["BL", "BLB", "WL", "WWL", "WWLB", "VDD", "VSS"]
 WELLS_PORTS = ["WL", "WWL", "WWLB", "VDD", "VSS"]
@@ -175,9 +178,9 @@ def write(path, lines):
 
 def array_lines():
     lines = banner("array16x16.sp", "16 x 16 cells with wells and wire")
-    lines += [f"* Wire: cell pitch {PITCH_ROW_UM} um along the word lines and "
-              f"{PITCH_COLUMN_UM} um along the", f"* bitlines at {WIRE_FF_PER_UM} fF/um, so "
-              f"{BITLINE_FF:.1f} fF a bitline and {WORDLINE_FF:.1f} fF a row line.", ""]
+    lines += [f"* Wire: cell pitch {PITCH_ROW_UM} um along the word lines and {PITCH_COLUMN_UM} um along",
+              "* the bitlines, with each line's wire per cell from the extracted tile:",
+              "* " + ", ".join(f"{name} {value} fF" for name, value in WIRE_FF_PER_CELL.items()) + ".", ""]
     lines += continued(".subckt array16x16", port_list(ROWS, COLUMNS))
     lines += ["", RULE, "* Cells", RULE]
     for row in range(ROWS):
@@ -191,10 +194,10 @@ def array_lines():
     lines += [RULE, "* Wire", RULE]
     for column in range(COLUMNS):
         for name in ("BL", "BLB"):
-            lines.append(f"C{name}{column} {name}{column} VSS {BITLINE_FF:.1f}f")
+            lines.append(f"C{name}{column} {name}{column} VSS {ROWS * WIRE_FF_PER_CELL[name]:.1f}f")
     for row in range(ROWS):
         for name in ("WL", "WWL", "WWLB"):
-            lines.append(f"C{name}{row} {name}{row} VSS {WORDLINE_FF:.1f}f")
+            lines.append(f"C{name}{row} {name}{row} VSS {COLUMNS * WIRE_FF_PER_CELL[name]:.1f}f")
     lines += ["", ".ends array16x16"]
     return lines
 
@@ -218,8 +221,10 @@ def tile_lines(ports, body):
 
 def tile_wells_lines(ports, body):
     cards, models = local_models(body, "tile4x4_wells", "cell10t_wells")
+    models.update(SIDES_CARDS)
     lines = banner("tile4x4_wells.sp", "flat wells views of the 4 x 4 tile")
-    lines += ["* Junction areas and bipolar cards are those of cell10t_wells.", ""]
+    lines += ["* Junction areas and bipolar cards are those of cell10t_wells. The junctions",
+              "* have no area capacitance, which the extracted tile carries.", ""]
     lines += continued(".subckt tile4x4_wells", port_list(TILE, TILE, with_bitlines=False))
     lines += [""] + cards
     for row in range(TILE):

@@ -7,6 +7,8 @@
 # (a few 1e-17 V across 1e-10 ohm), which swamps the macro's hold current.
 # These cards are the kit's own, read from the kit at build time, with rs
 # removed and renamed so that they cannot shadow the kit's.
+# The _sides cards also drop the area capacitance, for the wells view of the
+# extracted tile, whose well areas Magic already loads with capacitance.
 
 import argparse
 import os
@@ -21,8 +23,8 @@ JUNCTIONS = {
 }
 
 
-def card(text, junction):
-    """The .model card inside the kit's parasitic diode subcircuit, renamed, without rs."""
+def card(text, junction, sides=False):
+    """The .model card inside the kit's parasitic diode subcircuit, renamed, without rs (and cj for sides)."""
     body = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__model__parasitic__diode_{junction}\s.*?^\.ends", text)
     if not body:
         raise ValueError(f"the kit has no parasitic diode {junction}")
@@ -33,7 +35,14 @@ def card(text, junction):
     kept = [line for line in lines if not re.match(r"\+\s*rs\s*=", line)]
     if len(kept) != len(lines) - 1:
         raise ValueError(f"the kit's diode {junction} has no single rs line to remove")
-    return "\n".join([f"* {JUNCTIONS[junction]}", f".model patchwell_{junction} d", *kept])
+    name, about = f"patchwell_{junction}", JUNCTIONS[junction]
+    if sides:
+        area = [index for index, line in enumerate(kept) if re.match(r"\+\s*cj\s*=", line)]
+        if len(area) != 1:
+            raise ValueError(f"the kit's diode {junction} has no single cj line to remove")
+        kept[area[0]] = "+ cj = 0"
+        name, about = f"{name}_sides", f"{about}, edges only"
+    return "\n".join([f"* {about}", f".model {name} d", *kept])
 
 
 def main():
@@ -42,7 +51,7 @@ def main():
     options = parser.parse_args()
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_FILE)
     text = kit.read_text()
-    cards = [card(text, junction) for junction in JUNCTIONS]
+    cards = [card(text, junction, sides) for sides in (False, True) for junction in JUNCTIONS]
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* junctions.spice, typed out by cells/{Path(__file__).name} from the kit's {KIT_FILE}\n"

@@ -35,11 +35,11 @@ def expectations(path):
     return reads, starts
 
 
-def waves(path):
-    """wrdata of Q0 to Q15: a time column and a value column for each bit."""
+def waves(path, width=WIDTH):
+    """wrdata of Q0 upwards: a time column and a value column for each bit."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * WIDTH or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected {2 * WIDTH} finite columns, found {data.shape[1]}")
+    if data.shape[1] != 2 * width or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {2 * width} finite columns, found {data.shape[1]}")
     return data[:, 0], data[:, 1::2]
 
 
@@ -47,16 +47,19 @@ def word_at(time, bits, at, vdd):
     """The word on Q at one instant, and how many of its bits sit between the logic levels."""
     if not time[0] <= at <= time[-1]:
         raise ValueError(f"no waveform at {at * 1e9:.1f} ns")
-    levels = np.array([np.interp(at, time, bits[:, index]) for index in range(WIDTH)]) / vdd
+    width = bits.shape[1]
+    levels = np.array([np.interp(at, time, bits[:, index]) for index in range(width)]) / vdd
     undecided = int(np.sum((levels > UNDECIDED[0]) & (levels < UNDECIDED[1])))
-    word = sum(1 << index for index in range(WIDTH) if levels[index] >= 0.5)
+    word = sum(1 << index for index in range(width) if levels[index] >= 0.5)
     return word, undecided
 
 
 def read_errors(reads, time, bits, vdd):
     """Wrong or undecided bits over every read, and a line for each word."""
     errors, lines = 0, []
+    mask = (1 << bits.shape[1]) - 1
     for at, address, expected in reads:
+        expected &= mask
         word, undecided = word_at(time, bits, at, vdd)
         wrong = bin(word ^ expected).count("1")
         errors += max(wrong, undecided)
@@ -84,7 +87,10 @@ def run_options(description, waves, expect, arguments):
     parser.add_argument("--log", default=str(Path(folder, "run.log")))
     parser.add_argument("--expect", default=expect)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--width", type=int, default=WIDTH, help="bits on Q, from Q0 up")
     options = parser.parse_args(arguments)
+    if not 1 <= options.width <= WIDTH:
+        parser.error(f"--width must lie between 1 and {WIDTH}")
     vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     return options, vdd
 
@@ -98,7 +104,7 @@ def main(arguments=None):
         wrong = start_errors(Path(options.log).read_text(errors="replace"), starts, vdd)
         if wrong:
             raise SystemExit(f"{wrong} cells did not start from the state that the bench sets, so the writes prove nothing")
-    time, bits = waves(options.waves)
+    time, bits = waves(options.waves, options.width)
     errors, lines = read_errors(reads, time, bits, vdd)
     print("\n".join(lines))
     print(f"bit_errors = {errors}")

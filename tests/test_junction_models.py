@@ -17,6 +17,7 @@ Dx a c diodeint area = {area} pj = {perim}
 .model diodeint d
 + level = 3
 * comment inside the card
++ cj = {sw_pw_dnw_cj*1e-12}
 + js = 1.4693e-017
 + rs = {900*1e-12}
 + n = 1.0791
@@ -36,3 +37,12 @@ def test_a_missing_junction_or_rs_fails():
         junction_models.card(KIT, "ps2dn")
     with pytest.raises(ValueError):
         junction_models.card(KIT.replace("+ rs = {900*1e-12}\n", ""), "pw2dn")
+
+
+def test_the_sides_card_drops_only_the_area_capacitance():
+    text = junction_models.card(KIT, "pw2dn", sides=True)
+    assert ".model patchwell_pw2dn_sides d" in text
+    assert "+ cj = 0" in text and "sw_pw_dnw_cj" not in text
+    assert "js = 1.4693e-017" in text and "rs" not in text.replace("p-well", "")
+    with pytest.raises(ValueError):
+        junction_models.card(KIT.replace("+ cj = {sw_pw_dnw_cj*1e-12}\n", ""), "pw2dn", sides=True)

@@ -10,11 +10,11 @@ from measure import readback
 VDD = 0.6
 
 
-def wave_file(path, words, period=200e-9, undecided_bit=None):
-    """Q0 to Q15 holding each word for one period, with 1 ns edges."""
+def wave_file(path, words, period=200e-9, undecided_bit=None, width=readback.WIDTH):
+    """Q0 upwards holding each word for one period, with 1 ns edges."""
     time = np.arange(0, len(words) * period, 1e-9)
     columns = []
-    for bit in range(readback.WIDTH):
+    for bit in range(width):
         levels = np.array([VDD * ((word >> bit) & 1) for word in words])
         value = levels[np.minimum((time // period).astype(int), len(words) - 1)]
         if bit == undecided_bit:
@@ -99,3 +99,23 @@ def test_a_sample_outside_the_run_fails(tmp_path):
     time, bits = readback.waves(wave_file(tmp_path / "q.txt", [0x5555]))
     with pytest.raises(ValueError):
         readback.read_errors([(900e-9, 0, 0x5555)], time, bits, VDD)
+
+
+def test_four_bit_tile_read_back(tmp_path, capsys):
+    waves = wave_file(tmp_path / "q.txt", [0x5, 0xA], width=4)
+    # The expected words are whole 16-bit words, of which Q0 to Q3 are judged.
+    expect = expect_file(tmp_path / "e", [(150, 0, 0x5555), (350, 1, 0xAAAA)])
+    readback.main(["--waves", str(waves), "--expect", str(expect), "--vdd", str(VDD), "--width", "4"])
+    assert "bit_errors = 0" in capsys.readouterr().out
+    swapped = expect_file(tmp_path / "s", [(350, 0, 0x5555), (150, 1, 0xAAAA)])
+    readback.main(["--waves", str(waves), "--expect", str(swapped), "--vdd", str(VDD), "--width", "4"])
+    assert "bit_errors = 8" in capsys.readouterr().out
+
+
+def test_a_width_that_does_not_fit_the_file_fails(tmp_path):
+    waves = wave_file(tmp_path / "q.txt", [0x5555])
+    expect = expect_file(tmp_path / "e", [(150, 0, 0x5555)])
+    with pytest.raises(ValueError):
+        readback.main(["--waves", str(waves), "--expect", str(expect), "--vdd", str(VDD), "--width", "4"])
+    with pytest.raises(SystemExit):
+        readback.main(["--waves", str(waves), "--expect", str(expect), "--vdd", str(VDD), "--width", "0"])
