@@ -42,7 +42,7 @@ array: build/gen/array16x16.sp
 build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp &: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
 	$(PYTHON) cells/gen_array.py --out build/gen
 
-STIMULI := macro power hold column
+STIMULI := macro power hold column tile
 
 stimulus: $(STIMULI:%=build/gen/stim_%.inc)
 
@@ -96,3 +96,99 @@ macro: all
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Standard cells
+# ------------------------------------------------------------------------------
+# The sequencer's output buffers in the benches are the kit's cells at
+# transistor level, typed out with their junction areas beside the junction
+# cards.
+
+models: build/models/standard_cells.spice
+
+build/models/standard_cells.spice: benches/standard_cells.py
+	$(PYTHON) benches/standard_cells.py --out $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The 4 x 4 tile is drawn by a gdstk script; sign-off reads the GDS from
+# build/gds. The PNG needs the klayout module, which the kit's Python has.
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout layout-png
+
+all: layout
+
+layout: build/gds/tile4x4.gds
+
+build/gds/tile4x4.gds: layout/tile4x4.py
+	$(PYTHON) layout/tile4x4.py --out $@
+
+layout-png: doc/tile4x4.png
+
+doc/tile4x4.png: build/gds/tile4x4.gds layout/plot_tile.py
+	$(PYTHON_EXE) layout/plot_tile.py --gds $< --out $@
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+# Runs too long for CI. Each writes a plain-text record under doc/records that
+# names the run, the commit and any local change to the netlists, benches and
+# sequencer, and keeps the figures even where a run fails. RECORD_JOBS bounds
+# the ngspice processes that one target runs side by side.
+
+RECORDS     := doc/records
+RECORD_JOBS ?= 2
+RECORD_TREE  = echo "commit     $$(git rev-parse --short HEAD 2>/dev/null || echo none)"; \
+               echo "changes    $$(git status --porcelain -- cells benches rtl signoff 2>/dev/null | awk '{print $$2}' | tr '\n' ' ')"; \
+               echo "made       $$(date -u '+%Y-%m-%d %H:%M UTC')"
+
+.PHONY: records forward power-record hold-record
+
+stimulus: build/gen/stim_forward.inc
+
+records: forward power-record hold-record
+
+forward: models seq
+	@mkdir -p $(RECORDS) build/records
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) forward --corner ff --out build/records/forward > build/records/forward.log 2>&1; \
+	status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	{ echo "forward    well and bipolar currents of a write and a read, ff, 70 C, 0.65 V"; \
+	  echo "run        $(SIGNOFF) sim $(CONFIG) forward --corner ff (exit $$status, $$seconds s)"; \
+	  $(RECORD_TREE); echo; \
+	  grep -h -E '^[a-z_]+ *= ' build/records/forward/spec/forward/ff/run.log || echo "no figures"; \
+	  grep -h -E '^bit_errors' build/records/forward/spec/forward/ff/post.log || echo "no read-back"; \
+	  } > $(RECORDS)/forward.txt
+	cat $(RECORDS)/forward.txt
+
+power-record: models seq
+	@mkdir -p $(RECORDS) build/records
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss,ff,sf,fs -j $(RECORD_JOBS) --out build/records/power > build/records/power.log 2>&1; \
+	status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	{ echo "power      alternating writes and reads at 5 MHz, every corner"; \
+	  echo "run        $(SIGNOFF) sim $(CONFIG) power --corner tt,ss,ff,sf,fs (exit $$status, $$seconds s)"; \
+	  $(RECORD_TREE); \
+	  for corner in tt ss ff sf fs; do \
+	    echo; echo "corner     $$corner"; \
+	    grep -h -E '^(power_[a-z_]*uw|bit_errors) *= ' build/records/power/spec/power/$$corner/run.log \
+	      build/records/power/spec/power/$$corner/post.log 2>/dev/null || echo "no figures"; \
+	  done; } > $(RECORDS)/power.txt
+	cat $(RECORDS)/power.txt
+
+hold-record: models seq
+	@mkdir -p $(RECORDS) build/records
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,27,70 -j $(RECORD_JOBS) --out build/records/hold > build/records/hold.log 2>&1; \
+	status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	{ echo "hold       macro idle, clock stopped, ff, 0.65 V, 0 27 and 70 C"; \
+	  echo "run        $(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,27,70 (exit $$status, $$seconds s)"; \
+	  $(RECORD_TREE); \
+	  for folder in build/records/hold/spec/hold/*; do \
+	    echo; echo "run        $$(basename $$folder)"; \
+	    grep -h -E '^(hold_[a-z_]*ua|hold_cells_lost) *= ' $$folder/run.log || echo "no figures"; \
+	  done; } > $(RECORDS)/hold.txt
+	cat $(RECORDS)/hold.txt

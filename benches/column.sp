@@ -319,91 +319,92 @@ CLOAD_WWLB15 WWLB15 0 108f
 * ------------------------------------------------------------------------------
 * Wire
 * ------------------------------------------------------------------------------
-* 16 cells of 5.0 um on each row line and of 13.0 um on each bitline, at
-* 0.15 fF/um
-CW_WL0   WL0    0 12f
-CW_WWL0  WWL0   0 12f
-CW_WWLB0  WWLB0  0 12f
-CW_WL1   WL1    0 12f
-CW_WWL1  WWL1   0 12f
-CW_WWLB1  WWLB1  0 12f
-CW_WL2   WL2    0 12f
-CW_WWL2  WWL2   0 12f
-CW_WWLB2  WWLB2  0 12f
-CW_WL3   WL3    0 12f
-CW_WWL3  WWL3   0 12f
-CW_WWLB3  WWLB3  0 12f
-CW_WL4   WL4    0 12f
-CW_WWL4  WWL4   0 12f
-CW_WWLB4  WWLB4  0 12f
-CW_WL5   WL5    0 12f
-CW_WWL5  WWL5   0 12f
-CW_WWLB5  WWLB5  0 12f
-CW_WL6   WL6    0 12f
-CW_WWL6  WWL6   0 12f
-CW_WWLB6  WWLB6  0 12f
-CW_WL7   WL7    0 12f
-CW_WWL7  WWL7   0 12f
-CW_WWLB7  WWLB7  0 12f
-CW_WL8   WL8    0 12f
-CW_WWL8  WWL8   0 12f
-CW_WWLB8  WWLB8  0 12f
-CW_WL9   WL9    0 12f
-CW_WWL9  WWL9   0 12f
-CW_WWLB9  WWLB9  0 12f
-CW_WL10  WL10   0 12f
-CW_WWL10 WWL10  0 12f
-CW_WWLB10 WWLB10 0 12f
-CW_WL11  WL11   0 12f
-CW_WWL11 WWL11  0 12f
-CW_WWLB11 WWLB11 0 12f
-CW_WL12  WL12   0 12f
-CW_WWL12 WWL12  0 12f
-CW_WWLB12 WWLB12 0 12f
-CW_WL13  WL13   0 12f
-CW_WWL13 WWL13  0 12f
-CW_WWLB13 WWLB13 0 12f
-CW_WL14  WL14   0 12f
-CW_WWL14 WWL14  0 12f
-CW_WWLB14 WWLB14 0 12f
-CW_WL15  WL15   0 12f
-CW_WWL15 WWL15  0 12f
-CW_WWLB15 WWLB15 0 12f
-CW_BL0   BL0    0 31.2f
-CW_BLB0  BLB0   0 31.2f
-CW_BL1   BL1    0 31.2f
-CW_BLB1  BLB1   0 31.2f
-CW_BL2   BL2    0 31.2f
-CW_BLB2  BLB2   0 31.2f
-CW_BL3   BL3    0 31.2f
-CW_BLB3  BLB3   0 31.2f
-CW_BL4   BL4    0 31.2f
-CW_BLB4  BLB4   0 31.2f
-CW_BL5   BL5    0 31.2f
-CW_BLB5  BLB5   0 31.2f
-CW_BL6   BL6    0 31.2f
-CW_BLB6  BLB6   0 31.2f
-CW_BL7   BL7    0 31.2f
-CW_BLB7  BLB7   0 31.2f
-CW_BL8   BL8    0 31.2f
-CW_BLB8  BLB8   0 31.2f
-CW_BL9   BL9    0 31.2f
-CW_BLB9  BLB9   0 31.2f
-CW_BL10  BL10   0 31.2f
-CW_BLB10 BLB10  0 31.2f
-CW_BL11  BL11   0 31.2f
-CW_BLB11 BLB11  0 31.2f
-CW_BL12  BL12   0 31.2f
-CW_BLB12 BLB12  0 31.2f
-CW_BL13  BL13   0 31.2f
-CW_BLB13 BLB13  0 31.2f
-CW_BL14  BL14   0 31.2f
-CW_BLB14 BLB14  0 31.2f
-CW_BL15  BL15   0 31.2f
-CW_BLB15 BLB15  0 31.2f
-CW_PRE_B PRE_B 0 12f
-CW_WDEN  WDEN  0 12f
-CW_SAE   SAE   0 12f
+* Each line's wire per cell of the extracted tile (BL and BLB 1.80 fF, WL 1.06,
+* WWL 1.09, WWLB 0.73), for the cells that are not in the tile, whose wire
+* comes with its extraction. The control lines take the WL figure per column.
+CW_WL0     WL0     0 12.7f
+CW_WWL0    WWL0    0 13.1f
+CW_WWLB0   WWLB0   0 8.8f
+CW_WL1     WL1     0 12.7f
+CW_WWL1    WWL1    0 13.1f
+CW_WWLB1   WWLB1   0 8.8f
+CW_WL2     WL2     0 12.7f
+CW_WWL2    WWL2    0 13.1f
+CW_WWLB2   WWLB2   0 8.8f
+CW_WL3     WL3     0 12.7f
+CW_WWL3    WWL3    0 13.1f
+CW_WWLB3   WWLB3   0 8.8f
+CW_WL4     WL4     0 17.0f
+CW_WWL4    WWL4    0 17.4f
+CW_WWLB4   WWLB4   0 11.7f
+CW_WL5     WL5     0 17.0f
+CW_WWL5    WWL5    0 17.4f
+CW_WWLB5   WWLB5   0 11.7f
+CW_WL6     WL6     0 17.0f
+CW_WWL6    WWL6    0 17.4f
+CW_WWLB6   WWLB6   0 11.7f
+CW_WL7     WL7     0 17.0f
+CW_WWL7    WWL7    0 17.4f
+CW_WWLB7   WWLB7   0 11.7f
+CW_WL8     WL8     0 17.0f
+CW_WWL8    WWL8    0 17.4f
+CW_WWLB8   WWLB8   0 11.7f
+CW_WL9     WL9     0 17.0f
+CW_WWL9    WWL9    0 17.4f
+CW_WWLB9   WWLB9   0 11.7f
+CW_WL10    WL10    0 17.0f
+CW_WWL10   WWL10   0 17.4f
+CW_WWLB10  WWLB10  0 11.7f
+CW_WL11    WL11    0 17.0f
+CW_WWL11   WWL11   0 17.4f
+CW_WWLB11  WWLB11  0 11.7f
+CW_WL12    WL12    0 17.0f
+CW_WWL12   WWL12   0 17.4f
+CW_WWLB12  WWLB12  0 11.7f
+CW_WL13    WL13    0 17.0f
+CW_WWL13   WWL13   0 17.4f
+CW_WWLB13  WWLB13  0 11.7f
+CW_WL14    WL14    0 17.0f
+CW_WWL14   WWL14   0 17.4f
+CW_WWLB14  WWLB14  0 11.7f
+CW_WL15    WL15    0 17.0f
+CW_WWL15   WWL15   0 17.4f
+CW_WWLB15  WWLB15  0 11.7f
+CW_BL0     BL0     0 28.8f
+CW_BLB0    BLB0    0 28.8f
+CW_BL1     BL1     0 28.8f
+CW_BLB1    BLB1    0 28.8f
+CW_BL2     BL2     0 28.8f
+CW_BLB2    BLB2    0 28.8f
+CW_BL3     BL3     0 28.8f
+CW_BLB3    BLB3    0 28.8f
+CW_BL4     BL4     0 28.8f
+CW_BLB4    BLB4    0 28.8f
+CW_BL5     BL5     0 28.8f
+CW_BLB5    BLB5    0 28.8f
+CW_BL6     BL6     0 28.8f
+CW_BLB6    BLB6    0 28.8f
+CW_BL7     BL7     0 28.8f
+CW_BLB7    BLB7    0 28.8f
+CW_BL8     BL8     0 28.8f
+CW_BLB8    BLB8    0 28.8f
+CW_BL9     BL9     0 28.8f
+CW_BLB9    BLB9    0 28.8f
+CW_BL10    BL10    0 28.8f
+CW_BLB10   BLB10   0 28.8f
+CW_BL11    BL11    0 28.8f
+CW_BLB11   BLB11   0 28.8f
+CW_BL12    BL12    0 21.6f
+CW_BLB12   BLB12   0 21.6f
+CW_BL13    BL13    0 21.6f
+CW_BLB13   BLB13   0 21.6f
+CW_BL14    BL14    0 21.6f
+CW_BLB14   BLB14   0 21.6f
+CW_BL15    BL15    0 21.6f
+CW_BLB15   BLB15   0 21.6f
+CW_PRE_B   PRE_B   0 17.0f
+CW_WDEN    WDEN    0 17.0f
+CW_SAE     SAE     0 17.0f
 
 * ------------------------------------------------------------------------------
 * Columns
@@ -499,7 +500,11 @@ CQ11          Q11  0 5f
 .ic v(q14)=0 v(xsense14.qb)={vdd}
 .ic v(q15)={vdd} v(xsense15.qb)=0
 
-.save v(clk) v(sae) v(wl1) v(wl2) v(wwl1) v(wwl2)
+.save v(clk) v(sae)
+.save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
+.save v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .save v(bl12) v(bl13) v(bl14) v(bl15) v(blb12) v(blb13) v(blb14) v(blb15)
 .save v(q12) v(q13) v(q14) v(q15)
 
@@ -511,7 +516,11 @@ set ngbehavior=hsa
 tran 0.1n $&stim_stop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata column.txt v(clk) v(sae) v(wl1) v(wl2) v(wwl1) v(wwl2)
+wrdata column.txt v(clk) v(sae)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
++ v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
++ v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(bl12) v(bl13) v(bl14) v(bl15) v(blb12) v(blb13) v(blb14) v(blb15)
 + v(q12) v(q13) v(q14) v(q15)
 + v(xtile.r1c0_q) v(xtile.r1c0_qb) v(xtile.r1c1_q) v(xtile.r1c1_qb) v(xtile.r1c2_q) v(xtile.r1c2_qb) v(xtile.r1c3_q) v(xtile.r1c3_qb)

@@ -3,74 +3,78 @@
 * hold.sp    macro supply current while idle, clock stopped
 * ------------------------------------------------------------------------------
 * The sequencer's outputs sit at their idle values after reset: precharge on,
-* every enable low, A_Q and D_Q at zero, and every complement line at 1.8 V. The cells start from a checkerboard
-* by .ic and the current is averaged over the second microsecond of a
-* transient, once the wells and the precharged bitlines have settled.
+* every enable low, A_Q and D_Q at zero, and every complement line at 1.8 V.
+* The cells start from a checkerboard by .ic and the current is averaged over
+* the second microsecond of a transient, once the wells and the precharged
+* bitlines have settled. hold_ua is the VDD rail alone. hold_digital_ua is the
+* output buffers' rail, their own leakage and what the 1.8 V lines leak into
+* the macro.
 
 .include ../cells/sram16x16.sp
 .include stim_hold.inc
 
-VDD  VDD  0 {vdd}
+VDD        VDD       0 {vdd}
+VDIG       VDIG      0 1.8
 VIDLE      IDLE      0 0
 VIDLE_HIGH IDLE_HIGH 0 1.8
 .csparam supply={vdd}
 
 * ------------------------------------------------------------------------------
-* Idle sequencer outputs, through the sequencer's 1 kohm drivers
+* Idle sequencer outputs, through its output buffers on VDIG
 * ------------------------------------------------------------------------------
 
-RA0    IDLE S_A0    1k
-RA1    IDLE S_A1    1k
-RA2    IDLE S_A2    1k
-RA3    IDLE S_A3    1k
-RD0    IDLE S_D0    1k
-RD1    IDLE S_D1    1k
-RD2    IDLE S_D2    1k
-RD3    IDLE S_D3    1k
-RD4    IDLE S_D4    1k
-RD5    IDLE S_D5    1k
-RD6    IDLE S_D6    1k
-RD7    IDLE S_D7    1k
-RD8    IDLE S_D8    1k
-RD9    IDLE S_D9    1k
-RD10   IDLE S_D10   1k
-RD11   IDLE S_D11   1k
-RD12   IDLE S_D12   1k
-RD13   IDLE S_D13   1k
-RD14   IDLE S_D14   1k
-RD15   IDLE S_D15   1k
-RPRE_B IDLE S_PRE_B 1k
-RWLEN  IDLE S_WLEN  1k
-RWWLEN IDLE S_WWLEN 1k
-RWDEN  IDLE S_WDEN  1k
-RSAE   IDLE S_SAE   1k
+XO_A0      IDLE_HIGH 0 0 VDIG VDIG S_A0      sky130_fd_sc_hd__inv_1
+XO_A1      IDLE_HIGH 0 0 VDIG VDIG S_A1      sky130_fd_sc_hd__inv_1
+XO_A2      IDLE_HIGH 0 0 VDIG VDIG S_A2      sky130_fd_sc_hd__inv_1
+XO_A3      IDLE_HIGH 0 0 VDIG VDIG S_A3      sky130_fd_sc_hd__inv_1
+XO_D0      IDLE_HIGH 0 0 VDIG VDIG S_D0      sky130_fd_sc_hd__inv_1
+XO_D1      IDLE_HIGH 0 0 VDIG VDIG S_D1      sky130_fd_sc_hd__inv_1
+XO_D2      IDLE_HIGH 0 0 VDIG VDIG S_D2      sky130_fd_sc_hd__inv_1
+XO_D3      IDLE_HIGH 0 0 VDIG VDIG S_D3      sky130_fd_sc_hd__inv_1
+XO_D4      IDLE_HIGH 0 0 VDIG VDIG S_D4      sky130_fd_sc_hd__inv_1
+XO_D5      IDLE_HIGH 0 0 VDIG VDIG S_D5      sky130_fd_sc_hd__inv_1
+XO_D6      IDLE_HIGH 0 0 VDIG VDIG S_D6      sky130_fd_sc_hd__inv_1
+XO_D7      IDLE_HIGH 0 0 VDIG VDIG S_D7      sky130_fd_sc_hd__inv_1
+XO_D8      IDLE_HIGH 0 0 VDIG VDIG S_D8      sky130_fd_sc_hd__inv_1
+XO_D9      IDLE_HIGH 0 0 VDIG VDIG S_D9      sky130_fd_sc_hd__inv_1
+XO_D10     IDLE_HIGH 0 0 VDIG VDIG S_D10     sky130_fd_sc_hd__inv_1
+XO_D11     IDLE_HIGH 0 0 VDIG VDIG S_D11     sky130_fd_sc_hd__inv_1
+XO_D12     IDLE_HIGH 0 0 VDIG VDIG S_D12     sky130_fd_sc_hd__inv_1
+XO_D13     IDLE_HIGH 0 0 VDIG VDIG S_D13     sky130_fd_sc_hd__inv_1
+XO_D14     IDLE_HIGH 0 0 VDIG VDIG S_D14     sky130_fd_sc_hd__inv_1
+XO_D15     IDLE_HIGH 0 0 VDIG VDIG S_D15     sky130_fd_sc_hd__inv_1
+XO_PRE_B   IDLE_HIGH 0 0 VDIG VDIG S_PRE_B   sky130_fd_sc_hd__inv_1
+XO_WLEN    IDLE_HIGH 0 0 VDIG VDIG S_WLEN    sky130_fd_sc_hd__inv_1
+XO_WWLEN   IDLE_HIGH 0 0 VDIG VDIG S_WWLEN   sky130_fd_sc_hd__inv_1
+XO_WDEN    IDLE_HIGH 0 0 VDIG VDIG S_WDEN    sky130_fd_sc_hd__inv_1
+XO_SAE     IDLE_HIGH 0 0 VDIG VDIG S_SAE     sky130_fd_sc_hd__inv_1
 
 * complements
-RAB0      IDLE_HIGH S_AB0     1k
-RAB1      IDLE_HIGH S_AB1     1k
-RAB2      IDLE_HIGH S_AB2     1k
-RAB3      IDLE_HIGH S_AB3     1k
-RDB0      IDLE_HIGH S_DB0     1k
-RDB1      IDLE_HIGH S_DB1     1k
-RDB2      IDLE_HIGH S_DB2     1k
-RDB3      IDLE_HIGH S_DB3     1k
-RDB4      IDLE_HIGH S_DB4     1k
-RDB5      IDLE_HIGH S_DB5     1k
-RDB6      IDLE_HIGH S_DB6     1k
-RDB7      IDLE_HIGH S_DB7     1k
-RDB8      IDLE_HIGH S_DB8     1k
-RDB9      IDLE_HIGH S_DB9     1k
-RDB10     IDLE_HIGH S_DB10    1k
-RDB11     IDLE_HIGH S_DB11    1k
-RDB12     IDLE_HIGH S_DB12    1k
-RDB13     IDLE_HIGH S_DB13    1k
-RDB14     IDLE_HIGH S_DB14    1k
-RDB15     IDLE_HIGH S_DB15    1k
-RPRE      IDLE_HIGH S_PRE     1k
-RWLENB    IDLE_HIGH S_WLENB   1k
-RWWLENB   IDLE_HIGH S_WWLENB  1k
-RWDENB    IDLE_HIGH S_WDENB   1k
-RSAEB     IDLE_HIGH S_SAEB    1k
+XO_AB0     IDLE      0 0 VDIG VDIG S_AB0     sky130_fd_sc_hd__inv_1
+XO_AB1     IDLE      0 0 VDIG VDIG S_AB1     sky130_fd_sc_hd__inv_1
+XO_AB2     IDLE      0 0 VDIG VDIG S_AB2     sky130_fd_sc_hd__inv_1
+XO_AB3     IDLE      0 0 VDIG VDIG S_AB3     sky130_fd_sc_hd__inv_1
+XO_DB0     IDLE      0 0 VDIG VDIG S_DB0     sky130_fd_sc_hd__inv_1
+XO_DB1     IDLE      0 0 VDIG VDIG S_DB1     sky130_fd_sc_hd__inv_1
+XO_DB2     IDLE      0 0 VDIG VDIG S_DB2     sky130_fd_sc_hd__inv_1
+XO_DB3     IDLE      0 0 VDIG VDIG S_DB3     sky130_fd_sc_hd__inv_1
+XO_DB4     IDLE      0 0 VDIG VDIG S_DB4     sky130_fd_sc_hd__inv_1
+XO_DB5     IDLE      0 0 VDIG VDIG S_DB5     sky130_fd_sc_hd__inv_1
+XO_DB6     IDLE      0 0 VDIG VDIG S_DB6     sky130_fd_sc_hd__inv_1
+XO_DB7     IDLE      0 0 VDIG VDIG S_DB7     sky130_fd_sc_hd__inv_1
+XO_DB8     IDLE      0 0 VDIG VDIG S_DB8     sky130_fd_sc_hd__inv_1
+XO_DB9     IDLE      0 0 VDIG VDIG S_DB9     sky130_fd_sc_hd__inv_1
+XO_DB10    IDLE      0 0 VDIG VDIG S_DB10    sky130_fd_sc_hd__inv_1
+XO_DB11    IDLE      0 0 VDIG VDIG S_DB11    sky130_fd_sc_hd__inv_1
+XO_DB12    IDLE      0 0 VDIG VDIG S_DB12    sky130_fd_sc_hd__inv_1
+XO_DB13    IDLE      0 0 VDIG VDIG S_DB13    sky130_fd_sc_hd__inv_1
+XO_DB14    IDLE      0 0 VDIG VDIG S_DB14    sky130_fd_sc_hd__inv_1
+XO_DB15    IDLE      0 0 VDIG VDIG S_DB15    sky130_fd_sc_hd__inv_1
+XO_PRE     IDLE      0 0 VDIG VDIG S_PRE     sky130_fd_sc_hd__inv_1
+XO_WLENB   IDLE      0 0 VDIG VDIG S_WLENB   sky130_fd_sc_hd__inv_1
+XO_WWLENB  IDLE      0 0 VDIG VDIG S_WWLENB  sky130_fd_sc_hd__inv_1
+XO_WDENB   IDLE      0 0 VDIG VDIG S_WDENB   sky130_fd_sc_hd__inv_1
+XO_SAEB    IDLE      0 0 VDIG VDIG S_SAEB    sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Macro
@@ -85,14 +89,17 @@ XSRAM
 + VDD 0
 + sram16x16
 
-.save i(vdd) v(xsram.xarray.xcell_r0c0.q) v(xsram.xarray.xcell_r0c1.q)
+.save i(vdd) i(vdig) v(xsram.xarray.xcell_r0c0.q) v(xsram.xarray.xcell_r0c1.q)
 + v(xsram.xarray.xcell_r15c0.q) v(xsram.xarray.xcell_r15c15.q)
 
 .control
 tran 1n 2u 0 50n
 meas tran supply_avg avg i(vdd) from=1u to=2u
+meas tran digital_avg avg i(vdig) from=1u to=2u
 let hold_ua = -supply_avg * 1e6
+let hold_digital_ua = -digital_avg * 1e6
 print hold_ua
+print hold_digital_ua
 
 * The checkerboard must still be there at the end.
 meas tran r0c0  find v(xsram.xarray.xcell_r0c0.q)   at=2u

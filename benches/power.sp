@@ -31,7 +31,8 @@ XSRAM
 + VDD 0
 + sram16x16
 
-.save i(vdd)
+.save i(vdd) i(v.xseq.vdig)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * output loads, one gate and its wire each
 CQ0 Q0 0 5f
@@ -53,13 +54,21 @@ CQ15 Q15 0 5f
 
 .control
 * Average over six accesses (three writes, three reads) from the second
-* capture on, so the first access's start from .ic is left out.
+* capture on, so the first access's start from .ic is left out. The
+* sequencer's output buffers on VDIG count against the macro, so power_uw
+* bounds what the 1.8 V lines deliver into it.
 tran 0.1n $&stim_stop 0 2.5n
 let t_from = stim_first + 200n
 let t_to   = stim_first + 1400n
-meas tran supply_avg avg i(vdd) from=$&t_from to=$&t_to
-let power_uw = -supply_avg * supply * 1e6
+meas tran supply_avg  avg i(vdd)          from=$&t_from to=$&t_to
+meas tran digital_avg avg i(v.xseq.vdig)  from=$&t_from to=$&t_to
+let power_vdd_uw     = -supply_avg * supply * 1e6
+let power_digital_uw = -digital_avg * 1.8 * 1e6
+let power_uw         = power_vdd_uw + power_digital_uw
 print power_uw
+print power_vdd_uw
+print power_digital_uw
+wrdata readback.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage totaltime
 quit
 .endc

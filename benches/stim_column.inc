@@ -27,21 +27,21 @@ VA0 A0 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8 660n 1.8 661n
 VA1 A1 0 PWL(0n 0 260n 0 261n 1.8 460n 1.8 461n 0 660n 0 661n 1.8)
 VA2 A2 0 PWL(0n 0)
 VA3 A3 0 PWL(0n 0)
-VD0 D0 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD0 D0 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD1 D1 0 PWL(0n 0 260n 0 261n 1.8)
-VD2 D2 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD2 D2 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD3 D3 0 PWL(0n 0 260n 0 261n 1.8)
-VD4 D4 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD4 D4 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD5 D5 0 PWL(0n 0 260n 0 261n 1.8)
-VD6 D6 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD6 D6 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD7 D7 0 PWL(0n 0 260n 0 261n 1.8)
-VD8 D8 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD8 D8 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD9 D9 0 PWL(0n 0 260n 0 261n 1.8)
-VD10 D10 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD10 D10 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD11 D11 0 PWL(0n 0 260n 0 261n 1.8)
-VD12 D12 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD12 D12 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD13 D13 0 PWL(0n 0 260n 0 261n 1.8)
-VD14 D14 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0)
+VD14 D14 0 PWL(0n 0 60n 0 61n 1.8 260n 1.8 261n 0 460n 0 461n 1.8)
 VD15 D15 0 PWL(0n 0 260n 0 261n 1.8)
 
 * ------------------------------------------------------------------------------

@@ -259,3 +259,21 @@
 .ic v(xsram.xarray.xcell_r15c13.q)={vdd} v(xsram.xarray.xcell_r15c13.qb)=0
 .ic v(xsram.xarray.xcell_r15c14.q)=0 v(xsram.xarray.xcell_r15c14.qb)={vdd}
 .ic v(xsram.xarray.xcell_r15c15.q)={vdd} v(xsram.xarray.xcell_r15c15.qb)=0
+
+* Output latches, holding the checkerboard of row 0
+.ic v(q0)={vdd} v(xsram.xcolumn0.xsense.qb)=0
+.ic v(q1)=0 v(xsram.xcolumn1.xsense.qb)={vdd}
+.ic v(q2)={vdd} v(xsram.xcolumn2.xsense.qb)=0
+.ic v(q3)=0 v(xsram.xcolumn3.xsense.qb)={vdd}
+.ic v(q4)={vdd} v(xsram.xcolumn4.xsense.qb)=0
+.ic v(q5)=0 v(xsram.xcolumn5.xsense.qb)={vdd}
+.ic v(q6)={vdd} v(xsram.xcolumn6.xsense.qb)=0
+.ic v(q7)=0 v(xsram.xcolumn7.xsense.qb)={vdd}
+.ic v(q8)={vdd} v(xsram.xcolumn8.xsense.qb)=0
+.ic v(q9)=0 v(xsram.xcolumn9.xsense.qb)={vdd}
+.ic v(q10)={vdd} v(xsram.xcolumn10.xsense.qb)=0
+.ic v(q11)=0 v(xsram.xcolumn11.xsense.qb)={vdd}
+.ic v(q12)={vdd} v(xsram.xcolumn12.xsense.qb)=0
+.ic v(q13)=0 v(xsram.xcolumn13.xsense.qb)={vdd}
+.ic v(q14)={vdd} v(xsram.xcolumn14.xsense.qb)=0
+.ic v(q15)=0 v(xsram.xcolumn15.xsense.qb)={vdd}

@@ -66,9 +66,32 @@ def column_accesses():
     return [("W", 1, 0x5555), ("W", 2, 0xAAAA), ("R", 1, None), ("R", 2, None)]
 
 
+def tile_accesses():
+    """Checkerboard into the tile's four rows, read back, then its complement, read back."""
+    accesses = [("W", address, checkerboard(address)) for address in range(TILE)]
+    accesses += [("R", address, None) for address in range(TILE)]
+    accesses += [("W", address, checkerboard(address) ^ 0xFFFF) for address in range(TILE)]
+    accesses += [("R", address, None) for address in range(TILE)]
+    return accesses
+
+
+def forward_accesses():
+    """Row 1 flipped from the checkerboard and read back."""
+    return [("W", 1, checkerboard(1) ^ 0xFFFF), ("R", 1, None)]
+
+
 PATTERNS = {"macro": macro_accesses, "power": power_accesses, "short": short_accesses,
-            "column": column_accesses}
-STARTS   = {"macro": True, "power": False, "short": True, "column": True}
+            "column": column_accesses, "tile": tile_accesses, "forward": forward_accesses}
+STARTS   = {"macro": True, "power": True, "short": True, "column": True, "tile": True,
+            "forward": True}
+
+# D driven during the reads of a pattern. The column bench reads with every
+# data bit at 1, the case in which a write driver could touch BLB.
+READ_DATA = {"column": 0xFFFF}
+
+# Rows that a pattern never writes start from the checkerboard of the hold
+# bench, so that no cell of the whole array starts balanced.
+FILLED   = {"power", "forward"}
 
 
 # ------------------------------------------------------------------------------
@@ -88,7 +111,23 @@ def column_cell(row, column, node):
     return f"xcell_r{row}c{column}.{node}"
 
 
-CELLS = {"column": column_cell}
+def tile_cell(row, column, node):
+    return f"xtile.r{row}c{column}_{node}"
+
+
+def forward_cell(row, column, node):
+    return f"xarray.xcell_r{row}c{column}.{node}"
+
+
+CELLS = {"column": column_cell, "tile": tile_cell, "forward": forward_cell}
+
+# Amplifier output latches that start at the complement of their first read,
+# by the instance path of each column's amplifier.
+LATCHES = {"macro": "xsram.xcolumn{column}.xsense", "power": "xsram.xcolumn{column}.xsense",
+           "forward": "xcolumn{column}.xsense"}
+
+# The tile bench holds columns 0 to 3 alone.
+STARTED_COLUMNS = {"tile": range(TILE)}
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +160,7 @@ def source(name, points):
     return lines + [line]
 
 
-def inputs(accesses):
+def inputs(accesses, read_data=None):
     """Level changes of CS, WE, A and D, SETUP_NS before each capture and away from every clock edge."""
     changes = {"CS": [], "WE": []}
     changes.update({f"A{bit}": [] for bit in range(4)})
@@ -134,9 +173,10 @@ def inputs(accesses):
         changes["WE"].append((at, kind == "W"))
         for bit in range(4):
             changes[f"A{bit}"].append((at, (address >> bit) & 1))
-        if kind == "W":
+        data = word if kind == "W" else read_data
+        if data is not None:
             for bit in range(WIDTH):
-                changes[f"D{bit}"].append((at, (word >> bit) & 1))
+                changes[f"D{bit}"].append((at, (data >> bit) & 1))
     changes["CS"].append((capture_ns(len(accesses)) - SETUP_NS, 0))
     return changes
 
@@ -159,12 +199,22 @@ def stored_words(accesses):
     return first, reads
 
 
+def starting_words(name, accesses):
+    """Word that each started row holds before the first capture."""
+    first, _ = stored_words(accesses)
+    words = {address: word ^ 0xFFFF for address, word in first.items()}
+    if name in FILLED:
+        for address in range(ROWS):
+            words.setdefault(address, checkerboard(address))
+    return dict(sorted(words.items()))
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
 def include_lines(name, accesses, starts):
-    first, reads = stored_words(accesses)
+    start = starting_words(name, accesses)
     cell = CELLS.get(name, array_cell)
     stop = capture_ns(len(accesses)) + ACCESS_NS / 2
     lines = [RULE, f"* stim_{name}.inc    {name} access pattern on the digital rail", RULE,
@@ -180,27 +230,39 @@ def include_lines(name, accesses, starts):
     lines.append("")
 
     lines += [RULE, "* Access inputs", RULE]
-    for net, levels in inputs(accesses).items():
+    for net, levels in inputs(accesses, READ_DATA.get(name)).items():
         lines += source(net, pwl(levels, 0))
 
     if starts:
         lines += ["", RULE, "* Starting state, the complement of each cell's first write", RULE]
-        for address, word in sorted(first.items()):
-            for column in range(WIDTH):
-                bit = ((word ^ 0xFFFF) >> column) & 1
+        if name in FILLED:
+            lines.append("* Rows never written hold the checkerboard.")
+        columns = STARTED_COLUMNS.get(name, range(WIDTH))
+        for address, word in start.items():
+            for column in columns:
+                bit = (word >> column) & 1
                 q, qb = cell(address, column, "q"), cell(address, column, "qb")
                 high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
                 lines.append(f".ic v({q})={high} v({qb})={low}")
         lines += ["", "* Checked before the first capture"]
         check = capture_ns(0) - 10
-        for address in sorted(first):
-            for column in range(WIDTH):
+        for address in start:
+            for column in columns:
                 q, qb = cell(address, column, "q"), cell(address, column, "qb")
                 lines.append(f".save v({q}) v({qb})")
-                name = f"start_r{address}c{column}"
-                lines.append(f".meas tran {name}_q find v({q}) at={check:g}n")
-                lines.append(f".meas tran {name}_qb find v({qb}) at={check:g}n")
-                lines.append(f".meas tran {name} param='{name}_q-{name}_qb'")
+                measure = f"start_r{address}c{column}"
+                lines.append(f".meas tran {measure}_q find v({q}) at={check:g}n")
+                lines.append(f".meas tran {measure}_qb find v({qb}) at={check:g}n")
+                lines.append(f".meas tran {measure} param='{measure}_q-{measure}_qb'")
+
+    _, reads = stored_words(accesses)
+    if name in LATCHES and reads:
+        word = reads[0][2] ^ 0xFFFF
+        lines += ["", RULE, "* Output latches, the complement of their first read", RULE]
+        for column in range(WIDTH):
+            amplifier = LATCHES[name].format(column=column)
+            high, low = ("{vdd}", "0") if (word >> column) & 1 else ("0", "{vdd}")
+            lines.append(f".ic v(q{column})={high} v({amplifier}.qb)={low}")
     return lines
 
 
@@ -213,17 +275,22 @@ def hold_lines():
             cell = f"{MACRO}.xcell_r{row}c{column}"
             high, low = ("{vdd}", "0") if (word >> column) & 1 else ("0", "{vdd}")
             lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+    lines += ["", "* Output latches, holding the checkerboard of row 0"]
+    for column in range(WIDTH):
+        amplifier = LATCHES["macro"].format(column=column)
+        high, low = ("{vdd}", "0") if (checkerboard(0) >> column) & 1 else ("0", "{vdd}")
+        lines.append(f".ic v(q{column})={high} v({amplifier}.qb)={low}")
     return lines
 
 
 def expect_lines(name, accesses, starts):
-    first, reads = stored_words(accesses)
+    _, reads = stored_words(accesses)
     lines = [f"* stim_{name}.expect    words that the {name} pattern must read back",
              "* Typed out by benches/stimulus.py; regenerate it, never edit it."]
     if starts:
-        for address, word in sorted(first.items()):
-            for column in range(WIDTH):
-                lines.append(f"start {address} {column} {((word ^ 0xFFFF) >> column) & 1}")
+        for address, word in starting_words(name, accesses).items():
+            for column in STARTED_COLUMNS.get(name, range(WIDTH)):
+                lines.append(f"start {address} {column} {(word >> column) & 1}")
     for index, address, word in reads:
         lines.append(f"read {capture_ns(index) + SAMPLE_NS:g} {address} {word:04X}")
     return lines

@@ -15,8 +15,8 @@
 * OUT drives the data input of one write driver, about 25 fF.
 
 .subckt ctrl_buffers_bit IN INB OUT VDD VSS
-XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.15: D settles well inside the 12.5 ns before WDEN; 12 pA off at ff 70 C (table)
-XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.15: 1.8 V gate, so D falls as fast as it rises
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: D settles well inside the 12.5 ns before WDEN; half the 1.8 V gate load of 2/0.15
+XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: 1.8 V gate, so D falls as fast as it rises
 .ends ctrl_buffers_bit
 
 * ------------------------------------------------------------------------------

@@ -2,16 +2,21 @@
 * rowdec.sp    4-to-16 row decoder with word-line drivers
 * ------------------------------------------------------------------------------
 * WLEN and WWLEN are the supply rails of the selected row's drivers, driven
-* from ctrl_buffers. The NAND4 and the select inverter run from the WLEN rail
-* too, so in hold every node on the rail side is at 0 V and GB is at VDD.
+* from ctrl_buffers. The select inverter runs from the WLEN rail, so in hold
+* SEL is at 0 V and GB is at VDD. The NAND4 pull-ups sit on VDD, so only the
+* old and the new row's N0 switch in an access. With the pull-ups on the rail,
+* N0 of the 15 other rows rose and fell with it, and the rail drew 0.31 uW
+* more at tt (split power run).
 * The address lines (both polarities) and the enable complements WLENB and
 * WWLENB are the sequencer's 1.8 V outputs. A 1.8 V gate is the only thing
 * that makes an NMOS strong at 0.55 V and 0 C, and the NAND4 stack must hold
-* N0 of the chosen row low while the rail steps up under it. A PMOS whose
-* gate is at 1.8 V and source on the rail is off hard, so the NAND4 is also
-* the level shifter.
+* N0 of the chosen row low while the rail steps up under it. A PMOS with its
+* gate at 1.8 V and its source at VDD is off hard, so the NAND4 is also the
+* level shifter.
 * DT marks a dynamic-threshold device, body tied to its gate. Its body
-* junctions are forward biased only while WLEN or WWLEN is up.
+* junctions are forward biased only while WLEN or WWLEN is up. XPS and XNP
+* take their bodies through 44 kOhm, which cuts the rail current of a read at
+* tt from 5.4 to 4.1 uA and costs 1.3 ns of word line at ss.
 
 * ------------------------------------------------------------------------------
 * One row
@@ -20,11 +25,11 @@
 
 .subckt rowdec_row X3 X2 X1 X0 WLEN WWLEN WLENB WWLENB WL WWL WWLB VDD VSS
 
-* NAND4 on the WLEN rail
-XPN0 N0 X0 WLEN X0 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ DT 0.84/0.35: N0 of unselected rows tracks the rail
-XPN1 N0 X1 WLEN X1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ DT 0.84/0.35: as XPN0
-XPN2 N0 X2 WLEN X2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ DT 0.84/0.35: as XPN0
-XPN3 N0 X3 WLEN X3 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ DT 0.84/0.35: as XPN0
+* NAND4 on VDD
+XPN0 N0 X0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: old row's N0 at 0.48 V of 0.55 V by h1 at sf 0 C (column bench), so its XPS stays off
+XPN1 N0 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
+XPN2 N0 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
+XPN3 N0 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
 * Stack nodes share diffusion, so their areas are half a contact.
 XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58             $ 1/0.15, 1.8 V gate: holds N0 of the chosen row under the rail step; LVT 2/0.35 at a 0.55 V gate let N0 rise to 0.47 V
 XNN2 S3 X2 S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.145 ps=1.29 pd=1.29            $ 1/0.15: as XNN3
@@ -32,20 +37,20 @@ XNN1 S2 X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.145 ps=1.29 p
 XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29            $ 1/0.15: as XNN3
 
 * Select, high on the chosen row while WLEN is up
-XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58     $ DT 12/0.35: XNP gate and p-well with XPK gate; SEL at 50 % 1.4 ns after h1 at ss with 8/0.35
+XPS SEL N0 WLEN N0W sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58     $ DT 12/0.35: XNP gate and p-well with XPK gate; SEL at 50 % 1.4 ns after h1 at ss with 8/0.35
 XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds SEL of unselected rows against XPS off, 23 nA/um at fs 0 C
-XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: pulls N0 back down after the rail step, 1/8 of one XPN
+XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: holds N0 of the chosen row down while SEL is high
 XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: clears SEL within 1 ns after the access
 
 * Driver gate, low on the chosen row while WLEN is up
-XNP GB SEL VSS SEL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 150 fF of driver gate; with its body at VSS, 32/0.35 was the slow step of the word line
-DSEL SEL VDD patchwell_pw2dn area=32 pj=24                                                           $ p-well of XNP, 4 x 8 um, to the deep n-well
+XNP GB SEL VSS SELW sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 150 fF of driver gate; with its body at VSS, 32/0.35 was the slow step of the word line
+DSEL SELW VDD patchwell_pw2dn area=32 pj=24                                                           $ p-well of XNP, 4 x 8 um, to the deep n-well
 XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: returns GB to VDD after the access, on in hold
 
 * Word-line drivers on the WLEN and WWLEN rails
-XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=3.48 ad=6.96 ps=24.29 pd=48.58      $ DT 24/0.35: 240 fF word line at 90 % 6.2 ns after h1 at ss with lumped rows, 7.4 ns at 16/0.35; source shared with the next row
+XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 240 fF word line at 90 % 6.2 ns after h1 at ss with lumped rows, 7.4 ns at 16/0.35; own source in this row's GB n-well
 XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: takes WL the last 0.2 V after the rail, which the PMOS can't
-XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=2.9 ad=5.8 ps=20.29 pd=40.58      $ DT 20/0.35: WWL of 16 cells is about 290 fF; source shared with the next row
+XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58      $ DT 20/0.35: WWL of 16 cells is about 290 fF; own source in this row's GB n-well
 XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58       $ 6/0.35: as XNW
 XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: holds WWL during reads
 
@@ -55,6 +60,38 @@ XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 XPWB WWLB WWL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2/0.35: restores the n-well after a write, on in hold
 XNWB WWLB WWL VSS WWL sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ DT 16/0.35: 150 fF n-well at 10 % 4.2 ns after WWL at 50 % at ss (6.4 ns at 8/0.35); 4/0.35 with its body at VSS gave a 49.7 ns write
 DNWB WWL VDD patchwell_pw2dn area=20 pj=18                                                          $ p-well under XNWB, 4 x 5 um, to the deep n-well
+
+* Body feeds of XPS and XNP
+Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
+Xnand_feed   N0  N0W  VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
+DN0W         VSS N0W  patchwell_pd2nw area=21 pj=28                                                 $ n-well of XPS, 12.4 x 1.7 um
+
+* Vertical bipolars
+* Cards per um2 of emitter as in sense_amp.sp, areas from the as and ad
+* above. The NPN have a DT NMOS p-well as base and the deep n-well as
+* collector, the PNP a DT PMOS n-well as base and the substrate as collector.
+QSEL_VSS  VDD SELW VSS   rowdec_npn area=6.96   $ XNP source
+QSEL_GB   VDD SELW GB    rowdec_npn area=6.96   $ XNP drain
+QWWL_VSS  VDD WWL  VSS   rowdec_npn area=4.64   $ XNWB source
+QWWL_WWLB VDD WWL  WWLB  rowdec_npn area=4.64   $ XNWB drain
+QN0_WLEN  VSS N0W  WLEN  rowdec_pnp area=3.48   $ XPS source
+QN0_SEL   VSS N0W  SEL   rowdec_pnp area=3.48   $ XPS drain
+QGB_WLEN  VSS GB   WLEN  rowdec_pnp area=6.96   $ XPW source
+QGB_WL    VSS GB   WL    rowdec_pnp area=6.96   $ XPW drain
+QGB_WWLEN VSS GB   WWLEN rowdec_pnp area=5.8    $ XPWW source
+QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
+
+.model rowdec_npn npn
++ is  = 4.009e-18   bf  = 38.69     nf  = 1.0394    vaf = 100
++ ise = 3.296e-16   ne  = 1.792     ikf = 8.380e-4
++ br  = 1           nr  = 0.8976    ikr = 3.680e-7
++ xti = 1.0713      eg  = 1.188     xtb = 0         tnom = 30
+
+.model rowdec_pnp pnp
++ is  = 3.022e-18   bf  = 18.41     nf  = 1.028     vaf = 152.06
++ ise = 2.050e-16   ne  = 1.6444    ikf = 7.135e-5
++ br  = 0.2675      nr  = 1         ikr = 9.283e-4  var = 4.3
++ xti = 1.1         eg  = 1.2       xtb = 2.2132    tnom = 30
 
 .ends rowdec_row
 

@@ -15,6 +15,8 @@ CLOCK_LEVEL  = 0.9          # V, half the 1.8 V digital rail
 SAMPLE_DELAY = 190e-9       # s, from the capture edge to the read-back sample
 EDGE_WINDOW  = 5e-9         # s, how far the capture edge may sit from its slot
 WRITE_LEVEL  = 0.9          # share of VDD that a written node must reach
+ROWS         = 16
+ACCESS       = 200e-9       # s, one access of the sequencer
 
 
 # ------------------------------------------------------------------------------
@@ -142,6 +144,43 @@ def read_budget(found, reads, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Word lines left open
+# ------------------------------------------------------------------------------
+
+def capture_edges(found, reads):
+    """Capture edges of every access from the first one before the first read, at whole accesses before each read."""
+    time = found["time"]
+    edges = crossings(time, vector(found, "clk"), CLOCK_LEVEL, True)
+    captures = set()
+    for sample_at, _, _ in reads:
+        slot = capture_edge(found, sample_at)
+        while slot >= time[0]:
+            near = edges[np.abs(edges - slot) <= EDGE_WINDOW]
+            if not len(near):
+                break
+            captures.add(float(near[0]))
+            slot -= ACCESS
+    return sorted(captures)
+
+
+def word_line_figures(found, reads):
+    """The highest WL or WWL of any row at each capture edge after the first, and a line for each edge."""
+    time = found["time"]
+    captures = capture_edges(found, reads)[1:]
+    if not captures:
+        raise ValueError("no capture edge after the first")
+    lines, highest = [], None
+    for capture in captures:
+        levels = {f"{kind}{row}": value_at(time, vector(found, f"{kind}{row}"), capture)
+                  for kind in ("wl", "wwl") for row in range(ROWS)}
+        name = max(levels, key=levels.get)
+        lines.append(f"capture at {capture * 1e9:.1f} ns: highest word line {name.upper()} "
+                     f"at {levels[name] * 1e3:.1f} mV")
+        highest = levels[name] if highest is None else max(highest, levels[name])
+    return highest, lines
+
+
+# ------------------------------------------------------------------------------
 # Writes
 # ------------------------------------------------------------------------------
 
@@ -188,11 +227,13 @@ def main(arguments=None):
     found = waves(options.waves)
     errors, access, split, read_lines = read_figures(found, reads, vdd)
     write, write_lines = write_figures(found, starts, vdd)
-    print("\n".join(read_budget(found, reads, vdd) + read_lines + write_lines))
+    left, word_line_lines = word_line_figures(found, reads)
+    print("\n".join(read_budget(found, reads, vdd) + read_lines + write_lines + word_line_lines))
 
     print(f"read_errors = {errors}")
     if split is not None:
         print(f"split_mv = {split * 1e3:.2f}")
+    print(f"wl_left_mv = {left * 1e3:.2f}")
     if access is None:
         print("no t_read_ns: a bit was read wrong", file=sys.stderr)
     else:

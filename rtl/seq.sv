@@ -36,6 +36,10 @@ module seq (
     // Half-ticks h0 to h15 of a 200 ns access, even ones on the rising edge.
     // The return is {PRE_B, WLEN, WWLEN, WDEN, SAE} for the half-tick that an
     // edge starts.
+    // A read closes its word line at h3, the edge that raises SAE, and SAE
+    // falls at h5. The amplifier samples the split at SAE, so a longer word
+    // line only discharged the bitlines further, and Q is valid about 16 ns
+    // after SAE at ss, 0 C.
 
     localparam [4:0] IDLE = 5'b00000;
 
@@ -43,10 +47,10 @@ module seq (
         reg precharge_off, word_line, write_word_line, write_enable, sense;
         begin
             precharge_off   = half_tick <= 4'd6;
-            word_line       = half_tick >= 4'd1 && half_tick <= (write ? 4'd4 : 4'd3);
+            word_line       = half_tick >= 4'd1 && half_tick <= (write ? 4'd4 : 4'd2);
             write_word_line = write && half_tick >= 4'd1 && half_tick <= 4'd4;
             write_enable    = write && half_tick >= 4'd1 && half_tick <= 4'd5;
-            sense           = !write && half_tick >= 4'd3 && half_tick <= 4'd5;
+            sense           = !write && half_tick >= 4'd3 && half_tick <= 4'd4;
             plan = {precharge_off, word_line, write_word_line, write_enable, sense};
         end
     endfunction

@@ -14,7 +14,7 @@ CASES   = Path(__file__).parent / "cases"
 STEP    = 0.05e-9
 STOP    = 1000e-9
 READS   = [(740e-9, 1, 0x5555), (940e-9, 2, 0xAAAA)]
-WRITES  = {1: 150e-9, 2: 350e-9}
+WRITES  = {1: 168e-9, 2: 368e-9}
 
 
 def ramp(time, at, low, high, edge=1e-9):
@@ -79,7 +79,19 @@ def build(access=None, splits=None, writes=None, stuck=None):
             q_name = column.cell_node(row, column_index, "q")
             qb_name = column.cell_node(row, column_index, "qb")
             found[q_name], found[qb_name] = (rising, falling) if bit == 0 else (falling, rising)
+    for row in range(column.ROWS):
+        found.setdefault(f"wl{row}", np.zeros_like(time))
+        found.setdefault(f"wwl{row}", np.zeros_like(time))
     return found, starts
+
+
+CAPTURES = [150.5e-9, 350.5e-9, 550.5e-9, 750.5e-9]
+
+
+def linger(found, name, at, level):
+    """A word line that still sits at level for 2 ns either side of at."""
+    time = found["time"]
+    found[name] = np.where(np.abs(time - at) <= 2e-9, level, found[name])
 
 
 def wave_file(path, found):
@@ -193,6 +205,51 @@ def test_no_capture_edge():
 
 
 # ------------------------------------------------------------------------------
+# Word lines at the capture edges
+# ------------------------------------------------------------------------------
+
+def test_capture_edges_of_every_access():
+    found, _ = build()
+    edges = column.capture_edges(found, READS)
+    assert edges == pytest.approx(CAPTURES, abs=0.05e-9)
+
+
+def test_word_line_left_known():
+    found, _ = build()
+    linger(found, "wwl1", CAPTURES[1], 0.12)
+    highest, lines = column.word_line_figures(found, READS)
+    assert highest == pytest.approx(0.12, abs=1e-3)
+    assert "WWL1 at 120.0 mV" in lines[0]
+
+
+def test_word_lines_closed():
+    found, _ = build()
+    assert column.word_line_figures(found, READS)[0] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(("wl5", 0.05), ("wwl2", 0.08)), (("wwl2", 0.08), ("wl5", 0.05))])
+def test_highest_word_line_in_either_order(first, second):
+    found, _ = build()
+    linger(found, first[0], CAPTURES[2], first[1])
+    linger(found, second[0], CAPTURES[3], second[1])
+    assert column.word_line_figures(found, READS)[0] == pytest.approx(0.08, abs=1e-3)
+
+
+def test_first_capture_left_out():
+    found, _ = build()
+    linger(found, "wl3", CAPTURES[0], 0.3)
+    linger(found, "wl4", CAPTURES[1], 0.02)
+    assert column.word_line_figures(found, READS)[0] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_missing_word_line():
+    found, _ = build()
+    del found["wwl7"]
+    with pytest.raises(ValueError, match="wwl7"):
+        column.word_line_figures(found, READS)
+
+
+# ------------------------------------------------------------------------------
 # Whole script
 # ------------------------------------------------------------------------------
 
@@ -210,3 +267,4 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert "t_read_ns = 55.000" in out
     assert "t_write_ns = 21.000" in out
     assert "split_mv = 100.00" in out
+    assert "wl_left_mv = 0.00" in out

@@ -52,3 +52,29 @@ def test_cs_rises_just_before_the_first_capture_and_stays_high():
 def test_a_read_before_any_write_fails():
     with pytest.raises(ValueError):
         stimulus.stored_words([("R", 2, None)])
+
+
+def test_the_power_bench_starts_every_cell_and_reads_real_data():
+    accesses = stimulus.power_accesses()
+    words = stimulus.starting_words("power", accesses)
+    assert sorted(words) == list(range(16))
+    assert words[0] == 0x5555 and words[1] == 0xAAAA
+    assert words[4] == stimulus.checkerboard(4) and words[5] == stimulus.checkerboard(5)
+    _, reads = stimulus.stored_words(accesses)
+    assert reads[0][1:] == (1, 0xAAAA)
+    lines = stimulus.include_lines("power", accesses, True)
+    assert sum(line.startswith(".ic v(xsram.xarray.") for line in lines) == 256
+
+
+def test_only_the_power_and_forward_patterns_fill_unwritten_rows():
+    assert sorted(stimulus.starting_words("column", stimulus.column_accesses())) == [1, 2]
+    assert sorted(stimulus.starting_words("forward", stimulus.forward_accesses())) == list(range(16))
+
+
+def test_output_latches_start_at_the_complement_of_their_first_read():
+    lines = stimulus.include_lines("power", stimulus.power_accesses(), True)
+    assert ".ic v(q0)={vdd} v(xsram.xcolumn0.xsense.qb)=0" in lines
+    assert ".ic v(q1)=0 v(xsram.xcolumn1.xsense.qb)={vdd}" in lines
+    lines = stimulus.include_lines("macro", stimulus.macro_accesses(), True)
+    assert ".ic v(q0)=0 v(xsram.xcolumn0.xsense.qb)={vdd}" in lines
+    assert not any("xsense" in line for line in stimulus.include_lines("column", stimulus.column_accesses(), True))
