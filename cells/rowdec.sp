@@ -14,9 +14,11 @@
 * gate at 1.8 V and its source at VDD is off hard, so the NAND4 is also the
 * level shifter.
 * DT marks a dynamic-threshold device, body tied to its gate. Its body
-* junctions are forward biased only while WLEN or WWLEN is up. XPS and XNP
-* take their bodies through 44 kOhm, which cuts the rail current of a read at
-* tt from 5.4 to 4.1 uA and costs 1.3 ns of word line at ss.
+* junctions are forward biased only while WLEN or WWLEN is up. XNP takes its
+* body through 44 kOhm to cut the rail current of an access. XPS keeps its
+* body on N0, because a 44 kOhm feed there stopped the transient at ff, 0 C,
+* 0.65 V (timestep too small at the n-well) and saved nothing measurable in
+* the power bench.
 
 * ------------------------------------------------------------------------------
 * One row
@@ -37,7 +39,7 @@ XNN1 S2 X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.145 ps=1.29 p
 XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29            $ 1/0.15: as XNN3
 
 * Select, high on the chosen row while WLEN is up
-XPS SEL N0 WLEN N0W sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58     $ DT 12/0.35: XNP gate and p-well with XPK gate; SEL at 50 % 1.4 ns after h1 at ss with 8/0.35
+XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58     $ DT 12/0.35: XNP gate and p-well with XPK gate; SEL at 50 % 1.4 ns after h1 at ss with 8/0.35
 XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds SEL of unselected rows against XPS off, 23 nA/um at fs 0 C
 XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: holds N0 of the chosen row down while SEL is high
 XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: clears SEL within 1 ns after the access
@@ -61,10 +63,9 @@ XPWB WWLB WWL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=
 XNWB WWLB WWL VSS WWL sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ DT 16/0.35: 150 fF n-well at 10 % 4.2 ns after WWL at 50 % at ss (6.4 ns at 8/0.35); 4/0.35 with its body at VSS gave a 49.7 ns write
 DNWB WWL VDD patchwell_pw2dn area=20 pj=18                                                          $ p-well under XNWB, 4 x 5 um, to the deep n-well
 
-* Body feeds of XPS and XNP
+* Body feed of XNP, and the n-well of XPS
 Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
-Xnand_feed   N0  N0W  VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
-DN0W         VSS N0W  patchwell_pd2nw area=21 pj=28                                                 $ n-well of XPS, 12.4 x 1.7 um
+DN0W         VSS N0   patchwell_pd2nw area=21 pj=28                                                 $ n-well of XPS, 12.4 x 1.7 um
 
 * Vertical bipolars
 * Cards per um2 of emitter as in sense_amp.sp, areas from the as and ad
@@ -74,8 +75,8 @@ QSEL_VSS  VDD SELW VSS   rowdec_npn area=6.96   $ XNP source
 QSEL_GB   VDD SELW GB    rowdec_npn area=6.96   $ XNP drain
 QWWL_VSS  VDD WWL  VSS   rowdec_npn area=4.64   $ XNWB source
 QWWL_WWLB VDD WWL  WWLB  rowdec_npn area=4.64   $ XNWB drain
-QN0_WLEN  VSS N0W  WLEN  rowdec_pnp area=3.48   $ XPS source
-QN0_SEL   VSS N0W  SEL   rowdec_pnp area=3.48   $ XPS drain
+QN0_WLEN  VSS N0   WLEN  rowdec_pnp area=3.48   $ XPS source
+QN0_SEL   VSS N0   SEL   rowdec_pnp area=3.48   $ XPS drain
 QGB_WLEN  VSS GB   WLEN  rowdec_pnp area=6.96   $ XPW source
 QGB_WL    VSS GB   WL    rowdec_pnp area=6.96   $ XPW drain
 QGB_WWLEN VSS GB   WWLEN rowdec_pnp area=5.8    $ XPWW source

@@ -125,3 +125,107 @@ its state in this release. A state of *open* names what is still missing.
        before the first write
      - ``macro`` at every corner
      - Fixed: every cell starts by .ic at the complement of its first written bit at every corner, and the read-back fails the run if any cell is not in that state 10 ns before the first capture
+
+2. Findings on the first release
+================================
+
+The first release (the whole macro on schematic transistors) was read again
+as at a design review, with the column bench run at sf, 0 C, 0.55 V, a
+crossing that the sign-off corners leave out. Each finding below is listed
+with its failing case, severity, fix, the test or run that covers it and its
+state. Figures marked *CI* come from the final ``signoff run`` of this
+release (section 3 of the README); the others name their ``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - Column bench at sf, 0 C, 0.55 V: read access 60.7 ns, the rising Q
+       23 ns after SAE through the output stage's PMOS
+     - serious
+     - Output headers of the amplifier's latch are DTMOS PMOS, their n-well
+       fed from the header gate through 44 kohm, so they gain a forward body
+       bias only while SAE is high
+     - Own row ``read_access_cold_sf`` on ``column`` at sf, 0 C
+     - Met. Read access at 0 C and 0.55 V from ``signoff sim ... column``:
+       tt 47.6 ns, ss 53.8 ns, ff 44.2 ns, sf 52.0 ns, fs 53.2 ns
+   * - D2
+     - High Q 29 mV above VDD and drifting after a read at sf, 0 C, with a
+       0.42/0.18 standard-threshold keeper nearly off
+     - serious
+     - LVT keepers (PMOS 0.42/0.5, NMOS 1/0.35)
+     - New bench ``latch`` (a 1 and a 0 read, then idles of 1 and 2 us), own
+       rows ``latch_drift`` (at most 5 mV) and ``latch_read`` at every corner
+     - Met at every corner (*CI*). The first release's latch gave 22.9 mV at
+       ss and 23.9 mV at sf, 0 C on the same bench
+   * - D3
+     - WL and WWL at 0.1 to 0.2 V for about 40 ns after each access at sf,
+       0 C
+     - minor
+     - None needed: the lines are below 10 mV by the next capture at every
+       slow-PMOS corner run
+     - Figure ``wl_left_mv`` of ``column`` (highest WL or WWL at each capture
+       after the first), own rows ``word_line_left`` at ss and
+       ``word_line_left_cold_sf`` at sf, 0 C
+     - Met, 0 mV at ss and at sf, 0 C (*CI*), and at sf, 70 C
+   * - D4
+     - The 1.8 V lines deliver energy into the macro that ``power_uw`` left
+       out
+     - minor
+     - Every 1.8 V line is driven by the kit's ``inv_1`` at transistor level
+       on its own 1.8 V source; ``power_uw`` is the VDD rail plus that source
+       (``power_vdd_uw``, ``power_digital_uw``), and ``hold`` prints
+       ``hold_digital_ua``
+     - ``power`` at tt, ``hold`` at ff
+     - Met (*CI*)
+   * - D5
+     - ``.ci/run`` stopped where ngspice or Icarus Verilog was missing
+     - minor
+     - It installs make, ngspice and Icarus Verilog from Debian where they
+       are missing
+     - ``.ci/run`` on a clean clone
+     - Fixed
+   * - D6
+     - Two offset figures (9.6 and 8.75 mV) in two documents, and two well
+       feeds in one netlist header
+     - minor
+     - Every figure in the README and this table comes from the final CI
+       run or names its own run; the amplifier's header gives its one feed
+     - Reading the documents against the CI run
+     - Fixed
+   * - D7
+     - XPW and XPWW carried half a source area, shared with the next row,
+       though each sits in its own row's GB n-well
+     - serious once drawn
+     - Full source area (W x 0.29 um) and one GB n-well a row
+     - ``column`` and ``macro``
+     - Fixed
+   * - D8
+     - ``power`` read rows it had never written from balanced cells; with
+       written cells it gave 12.04 uW at tt on VDD alone, and the periphery's
+       bipolars were in no view
+     - serious
+     - Every cell starts at the complement of its first write (rows never
+       written at the checkerboard). Periphery bipolars modelled with project
+       cards scaled to their emitters. Energy cut by design: NAND4 pull-ups
+       on VDD, 44 kohm body feeds of XPS and XNP, 88 kohm write-driver well
+       feed, read word line closed at SAE and SAE ended at h5, one-stage
+       1.8 V output cells and half-size data level-down devices
+     - ``power`` at tt
+     - Met (*CI*); where the energy goes is in the failure notes
+   * - D9
+     - D reached Xdrive_blb's gate without WDEN during reads, taking 16 to
+       20 mV off BLB at ss
+     - minor
+     - An enable device beside each bitline, with the data-gated drive below
+       it, so no bitline sees the data path while WDEN is low
+     - ``column`` reads with D held at all ones
+     - Fixed: the split no longer depends on D (218 to 219 mV in either
+       state at ss)

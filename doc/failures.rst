@@ -97,6 +97,68 @@ the one that stands in the netlists.
      - Drivers below threshold at 0.55 V
      - The driver's p-well is forward biased from WDEN through 11 kohm
 
+   * - sense_amp
+     - Read access 60.7 ns at sf, 0 C, 0.55 V, the rising Q 23 ns after SAE
+     - The output stage's PMOS headers below threshold at slow PMOS and 0 C;
+       plain 11.2/0.5 headers still gave 15.9 ns, with set_top sagging to
+       0.47 V
+     - DTMOS headers whose n-well follows the header gate through 44 kohm
+       (52.0 ns at sf, 0 C)
+   * - sense_amp
+     - Falling Q at ss slowed from 12.6 to 15.4 ns, and forward-biased drive
+       devices cost 2 ns at ss
+     - A forward-biased n-well under the drive devices made the off drive
+       conduct, and its sidewall loaded the StrongARM outputs
+     - Forward bias on the headers only, plain drive devices
+   * - sense_amp
+     - Rising Q took 41.7 ns at ss with headers opened by the set and reset
+       pulses
+     - The pulses were too short and weak to hold the headers open
+     - Headers opened by SAE through the enable stage
+   * - sense_amp
+     - High Q 29 mV above VDD after a read at sf, 0 C, drifting
+     - The 0.42/0.18 standard-threshold keeper was nearly off
+     - LVT keepers; a 2/0.35 LVT PMOS keeper leaked 0.2 uA a column at ff,
+       70 C, and a 0.42/0.5 NMOS keeper left low Q 5.7 mV up at fs, 0 C, so
+       the keepers are 0.42/0.5 (PMOS) and 1/0.35 (NMOS)
+   * - write_driver
+     - A write took 61.8 ns at sf, 0 C after the data path was gated
+     - A static data inverter raced WDEN, so both bitlines were pulled low
+       for a moment
+     - An enable device beside each bitline, with the data-gated drive below
+       it
+   * - rowdec
+     - "timestep too small" with the word-line drivers' bodies fed through
+       44 kohm
+     - The body node of XPW and XPWW
+     - Those bodies stay on GB; only XPS and XNP have body feeds
+   * - macro
+     - 12.04 uW at tt on VDD alone once every cell started from a written
+       state, and 14.36 uW with the 1.8 V output cells counted, against
+       12 uW
+     - The first power figure came from balanced cells whose reads hardly
+       moved the bitlines. The 1.8 V rail was not counted. At tt the energy
+       went to the bitlines (2.61 uW), word lines and decoder (3.26), cell
+       wells (0.88), sense amplifiers (1.51) and their well feeds (1.43),
+       write drivers (0.25) and their well feeds (1.51), control buffers
+       (0.50) and the 1.8 V output cells (2.28), from a split-supply copy of
+       the power bench
+     - NAND4 pull-ups on VDD (0.31 uW), 44 kohm body feeds of XPS and XNP,
+       88 kohm write-driver well feed (0.28 uW), read word line closed at h3
+       and SAE ended at h5 (0.37 uW), one-stage ``inv_1`` output cells and
+       1/0.15 data level-down devices (1.35 uW). The new DTMOS headers of
+       D1 cost 0.26 uW. The result is in the README
+   * - ctrl_buffers
+     - Read access at ss 2.2 ns later and write time 1.6 ns later with the
+       enable stages at 2/0.15, for 0.15 uW less
+     - Slower SAE and WDEN edges into the forward-biased wells
+     - Kept at 4/0.15
+   * - tile4x4
+     - DRC met1.5 (128 markers in Magic, 32 in KLayout)
+     - The metal-1 end of the QMID jumper covered its contact by 0.03 um too
+       little
+     - Jumper extended by 0.03 um past the contact
+
 2. Benches and logic
 ====================
 
@@ -160,3 +222,20 @@ circuits.
      - The offset search settled on stale decisions
      - The reset phase was too short for the latch at ss
      - A 100 ns clock period
+   * - stimulus
+     - The tile bench's start check probed columns that do not exist
+     - A loop variable shadowed the pattern's name
+     - Renamed
+   * - forward
+     - The fixed averaging windows missed SAE once reads closed earlier
+     - Windows typed in from the old phase plan
+     - Windows taken from the WWL, WL and SAE waveforms
+   * - latch
+     - The bench's measure check failed when Q sat below ground at ss
+     - A -1 sentinel for a missing value
+     - A -1e9 sentinel
+   * - power
+     - Ammeters in series with every block rail made the split power run
+       more than five times slower
+     - Extra nodes and small steps on every rail
+     - One equal supply for each block
