@@ -71,8 +71,11 @@ The crossing corners are listed in this table.
      - 0
      - low
 
-The cell contains no poly resistor, so its benches ran at the first six
-corners only. Every other bench ran at all eight. The figures are held against
+The sa, tile and column runs were made on the netlists of commit c277d64, in which
+the n-well of the decoder's XPS was fed from N0 through 44 kohm. That feed was
+removed after the ff_cold_high runs (section 8), and only those two runs were
+made again. The cell contains no poly resistor, so its benches ran at the
+first six corners only. Every other bench ran at all eight. The figures are held against
 the limits of the sign-off rows, although those rows bind only at their own
 corners.
 
@@ -182,7 +185,8 @@ because it binds at typical.
 ===============
 
 The ``latch`` bench reads a 1 and a 0 from one schematic column and idles 1 us
-and 2 us after them (run folder ``build/work/crossings/sa_latch``). Q up and Q
+and 2 us after them with the read phases of the final sequencer (``signoff sim -j 2
+records/crossings.toml latch``, run folder ``build/work/me/cross_latch``). Q up and Q
 down are counted from SAE at VDD/2.
 
 .. list-table::
@@ -195,47 +199,47 @@ down are counted from SAE at VDD/2.
      - Q drift (mV), at most 5
      - Wrong reads, 0
    * - ss_cold
-     - 12.10
-     - 12.60
-     - 0.12
+     - 12.29
+     - 12.78
+     - 0.18
      - 0
    * - sf_cold
-     - 12.71
-     - 7.83
-     - 1.04
+     - 12.93
+     - 7.92
+     - 0.67
      - 0
    * - fs_cold
-     - 8.78
-     - 12.13
-     - 0.56
+     - 9.13
+     - 12.43
+     - 0.55
      - 0
    * - ff_hot_low
-     - 4.18
-     - 4.22
+     - 4.26
+     - 4.30
      - 0.50
      - 0
    * - sf_hot
-     - 6.40
-     - 4.73
-     - 0.16
+     - 6.52
+     - 4.85
+     - 0.14
      - 0
    * - ff_cold_high
-     - 2.84
-     - 2.59
+     - 2.87
+     - 2.64
      - 0.01
      - 0
    * - ff_res_high
-     - 2.65
-     - 2.33
+     - 2.68
+     - 2.36
      - 0.22
      - 0
    * - ss_res_low
-     - 11.71
-     - 12.16
-     - 0.11
+     - 11.89
+     - 12.34
+     - 0.17
      - 0
 
-The latch reads correctly and holds Q within 1.04 mV of its rail at every
+The latch reads correctly and holds Q within 0.67 mV of its rail at every
 crossing.
 
 5. Tile
@@ -262,15 +266,18 @@ bits in all (run folder ``build/work/crossings/tile_column``).
    * - sf_hot
      - 0
    * - ff_cold_high
-     - aborted
+     - 0 (after the mend below; the first run aborted)
    * - ff_res_high
      - 0
    * - ss_res_low
      - 0
 
-The tile reads the pattern without error at seven crossings. At ff_cold_high
-the transient stopped at 214 ns with a time step too small at the n-well of
-XPS in the decoder (node xdecoder.xrow0.n0w), so no figure exists there.
+The tile reads the pattern without error at every crossing. At ff_cold_high
+the first run stopped at 214 ns with a time step too small at the n-well of
+XPS in the decoder (node xdecoder.xrow0.n0w). That n-well was fed from N0
+through 44 kohm. With XPS's body tied to N0 again the run completes with no
+error (``signoff sim -j 2 records/crossings.toml tile column --corner
+ff_cold_high``, run folder ``build/work/me/cross_ffch``).
 
 6. Column
 =========
@@ -327,12 +334,12 @@ its neighbour with complementary words and reads both (run folder
      - 0.00
      - 4.37
    * - ff_cold_high
-     - aborted
-     - aborted
-     - aborted
-     - aborted
-     - aborted
-     - aborted
+     - 0
+     - 41.574
+     - 5.329
+     - 647.70
+     - 0.00
+     - 2.40
    * - ff_res_high
      - 0
      - 41.492
@@ -348,11 +355,13 @@ its neighbour with complementary words and reads both (run folder
      - 0.00
      - 8.02
 
-The column reads every bit and meets read access and write time at seven
-crossings. The slowest write is at sf_cold (28.6 ns against 30 ns), 1.4 ns
-inside the limit. At ff_cold_high the transient stopped at 214 ns with a time
-step too small at the n-well of XPS in the selected row (node
-xdecoder.xrow1.n0w), as in the tile bench.
+The column reads every bit and meets read access and write time at every
+crossing. The slowest write is at sf_cold (28.6 ns against 30 ns), 1.4 ns
+inside the limit. At ff_cold_high the first run stopped at 214 ns at the
+n-well of XPS in the selected row (node xdecoder.xrow1.n0w), as in the tile
+bench. The figures in the table are from the run after the mend (run folder
+``build/work/me/cross_ffch``), and the case is kept as the own row
+``column_read_cold_ff`` of ``signoff/sram.toml``.
 
 7. Forward body bias beyond the models' fit
 ===========================================
@@ -423,7 +432,7 @@ against the rail rather than each device's source.
 ==========================
 
 The cases where a block stopped or missed a row at the crossings are listed
-below, with their figures. None has been mended in the netlists.
+below, with their figures and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -434,10 +443,10 @@ below, with their figures. None has been mended in the netlists.
      - Figure
    * - rowdec, tile and column
      - ff_cold_high (ff, 0 C, 0.65 V)
-     - transient aborted at 214 ns (tile 214.048 ns, column 214.045 ns), time step 1.25e-21 s, at the XPS n-well N0W fed from N0 through 44 kohm; no pattern, read access or write time
+     - transient aborted at 214 ns (tile 214.048 ns, column 214.045 ns), time step 1.25e-21 s, at the XPS n-well N0W fed from N0 through 44 kohm. Mended: the feed is gone and XPS's body is N0; tile and column then pass (0 errors, 41.6 ns read access, 5.3 ns write). Kept as the row column_read_cold_ff
    * - sense_amp, sa
      - sf_cold, ff_hot_low, sf_hot, ff_cold_high, ff_res_high
-     - offset sigma 14.3, 13.1, 13.1, 13.2 and 15.1 mV against 12 mV (the row binds at tt)
+     - offset sigma 14.3, 13.1, 13.1, 13.2 and 15.1 mV against 12 mV (the row binds at tt). Not mended and listed here and in the README: the split at these corners is above 540 mV, so no read there rests on the larger sigma
    * - cell10t, column (what-if)
      - fs, 0 C, 0.55 V, forward body bias limited to 0.3 V
      - no write completes, 8 wrong bits in the column and 16 of 32 in the tile
