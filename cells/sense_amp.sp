@@ -23,7 +23,7 @@
 
 * core, p-well fed from SAE
 Xtail            tail       SAE       VSS        well     sky130_fd_pr__nfet_01v8_lvt w=4    l=0.4  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.4: core decides 4.3 ns after SAE at ss
-Xinput_bl        drain_bl   BL        tail       well     sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: 2 um2, offset sigma 9.6 mV over 40 samples at tt, 10.5 mV at 2/0.5
+Xinput_bl        drain_bl   BL        tail       well     sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: 2 um2, offset sigma 11.1 mV over 40 samples at tt (sa bench with this output stage)
 Xinput_blb       drain_blb  BLB       tail       well     sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.5: as Xinput_bl
 Xcross_n_set     set_b      reset_b   drain_bl   well     sky130_fd_pr__nfet_01v8_lvt w=1    l=0.4  as=0.29   ad=0.29   ps=2.58  pd=2.58  $ 1/0.4: offset sigma 8.9 mV, 11.7 mV with 0.49/0.4 and 0.59/0.35 PMOS
 Xcross_n_reset   reset_b    set_b     drain_blb  well     sky130_fd_pr__nfet_01v8_lvt w=1    l=0.4  as=0.29   ad=0.29   ps=2.58  pd=2.58  $ 1/0.4: as Xcross_n_set

@@ -13,6 +13,8 @@ The plan was reviewed before any circuit existed, and a second reading of the
 plan and the specification added four cases (C1 to C4). Each finding below has
 the case that fails, its severity, the fix, the test or run that covers it, and
 its state in this release. A state of *open* names what is still missing.
+Figures marked *CI* come from the final ``signoff run`` of this release
+(section 5 of the README).
 
 .. list-table::
    :header-rows: 1
@@ -31,54 +33,54 @@ its state in this release. A state of *open* names what is still missing.
      - Capture at h0 with precharge released, word lines from h1
      - ``macro`` in address order at every corner; ``column`` writes row 1,
        row 2 with the complement, reads row 1
-     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error. ``column``: read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
+     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error (*CI*). ``column`` on the extracted tile: read access 53.8 ns and write time 26.1 ns at ss with no wrong bit, split 213 mV at SAE (*CI*)
    * - R2
      - Skewed corners at the wrong temperatures, so the worst write and read
        (slow NMOS, cold) were never run
      - serious
      - fs at 0 C and sf at 70 C, both at 0.55 V
      - ``pattern`` and ``hold_snm`` at all five corners
-     - Corners as fixed. ``hold_snm`` met at all five corners (worst 101.2 mV at fs, 50 samples). ``pattern``: met at all five corners
+     - Corners as fixed. ``hold_snm`` met at all five corners (worst 101.2 mV at fs, 50 samples) and ``pattern`` met at all five corners (*CI*). The other crossings are in the crossings document
    * - R3
      - Minimum devices carry about 55 mV of threshold sigma, which the margins
        ignored
      - serious
      - Cell core and sense pair sized from the kit's sigma (mismatch table)
      - ``hold_snm`` (50 samples), ``sa_offset`` (40 samples)
-     - Met: ``hold_snm`` as above, ``sa_offset`` 8.75 mV sigma over 40 samples
+     - Met: ``hold_snm`` as above, ``sa_offset`` 11.1 mV sigma over 40 samples (*CI*). At five crossings with fast NMOS the sigma is 13.1 to 15.1 mV, against splits above 540 mV there
    * - R4
      - Column bench without the sequencer, bridges, buffers and decoder
      - serious
      - Column bench holds the whole read path and 16 columns of enable load
      - ``read_access`` at ss, with ``split_mv``
-     - Bench built as fixed; read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
+     - Bench built as fixed, with the extracted tile; read access 53.8 ns and write time 26.1 ns at ss with no wrong bit, split 213 mV at SAE (*CI*)
    * - R5
      - One tile netlist cannot serve both LVS and simulation of the wells
      - serious
      - Transistor-only ``cell10t`` and ``tile4x4``, with ``cell10t_wells``
        and ``tile4x4_wells`` beside them in every bench
      - ``tests/test_wells_views.py``; tile DRC and LVS
-     - Views separate and the test passes. Tile DRC and LVS open, as the tile is not drawn
+     - Views separate and the test passes. The drawn tile has no DRC error and matches in LVS (*CI*), and its wells view carries no area capacitance, which the extraction holds
    * - R6
      - DTMOS and swapped bodies run 0.55 to 0.65 V of forward bias, beyond the
        models' fitted 0.3 V
      - serious
      - Sizing sweeps extend to 0.65 V and mark the extrapolated rows
      - gm/ID table; a run at fs, 0 C with NMOS forward bias limited to 0.3 V
-     - Tables sweep to 0.65 V and mark the extrapolated rows. The limited-bias run is open (pending)
+     - Tables sweep to 0.65 V and mark the extrapolated rows. The limited-bias run (every forward-biased body, NMOS and PMOS, held to 0.3 V) gives a 48.4 ns write at ss and no completed write at fs, 0 C, so the write rests on the extrapolated region (crossings document, section 7)
    * - R7
      - The kit's 1 um\ :sup:`2` bipolar test structures overload the word lines
      - serious
      - Project model cards scaled to the drawn emitters, no junction
        capacitance
      - ``power`` at tt and ``hold`` at ff with the wells views
-     - Project cards in ``cell10t_wells``. ``hold``: met, 0.64 uA at ff; ``power``: met, 11.6 uW at tt after the amplifier and driver well feeds went from 11 to 44 kohm. The forward-current run is open (pending)
+     - Project cards in ``cell10t_wells`` and, for the periphery, in its blocks. ``hold``: met, 0.77 uA at ff; ``power``: met, 11.81 uW at tt with the 1.8 V cells counted (*CI*). The forward-current run is recorded (``make forward``)
    * - R8
      - Array runs could exceed the bench time-out
      - serious
      - CPU time measured on a four-access run, explicit TMAX, saved nets only
      - CPU time record in the datasheet
-     - A four-access run: 1821 time points, 74 s with KLU and TMAX 2.5 ns. One ``macro`` corner: about 21 minutes beside six other runs. The whole CI run is recorded in the README
+     - A four-access run: 1821 time points, 74 s with KLU and TMAX 2.5 ns. One ``macro`` corner: about 26 minutes beside the other runs. The whole CI run is recorded in the README
    * - R9
      - An 80 MHz sequencer on 1.8 V would outspend the macro
      - serious
@@ -90,13 +92,13 @@ its state in this release. A state of *open* names what is still missing.
      - minor
      - Flavour of MN7 and MN8 chosen by read current against hold leakage
      - ``hold_current`` at ff
-     - LVT chosen: 421 nA of read current at fs, 0 C against 34 nA for nfet_01v8, for 12 pA more hold leakage a cell. ``hold_current``: met, 0.64 uA at ff
+     - LVT chosen: 421 nA of read current at fs, 0 C against 34 nA for nfet_01v8, for 12 pA more hold leakage a cell. ``hold_current``: met, 0.77 uA at ff (*CI*)
    * - R11
      - XSPICE bridge defaults of 1 ns eat the read budget
      - minor
      - Explicit bridge delays and edges
      - ``read_access`` at ss
-     - Bridge delays and edges set in ``seq_harness.inc``. ``read_access`` at ss: read access 53.3 ns and write time 21.3 ns at ss with no wrong bit, split 196 mV at SAE
+     - Bridge delays and edges set in ``seq_harness.inc``, and the 1.8 V lines driven by the kit's ``inv_1``. ``read_access`` at ss: 53.8 ns (*CI*)
    * - C1
      - With CS held high the sequencer restarts at 100 ns and leaves 12.5 ns
        of precharge

@@ -91,7 +91,8 @@ the one that stands in the netlists.
    * - sense_amp
      - Systematic offset of 28 mV, then an offset sigma of 14.2 mV
      - Unequal loads on the two sides, then a small input pair
-     - Symmetric loads, input pair 4/0.5 um (8.75 mV sigma over 40 samples)
+     - Symmetric loads, input pair 4/0.5 um (11.1 mV sigma over 40 samples at
+       tt in the final CI run, with the present output stage)
    * - write_driver
      - Too weak to pull a bitline down within the write window at ss
      - Drivers below threshold at 0.55 V

@@ -13,9 +13,12 @@ a PMOS precharge and equalizer, an NMOS write driver and a StrongARM sense
 amplifier with an output latch in each column. A SystemVerilog access
 sequencer on the 1.8 V digital rail turns a 40 MHz clock into the precharge,
 word-line, write and sense phases, and runs inside ngspice through d_cosim.
-Every line leaves the digital side with its complement, so each is driven
-into the VDD domain by an NMOS pair with 1.8 V on its gates, and the decoder
-takes the 1.8 V address lines directly.
+Every line leaves the digital side with its complement from the kit's `inv_1`
+cells on their own 1.8 V supply, so each is driven into the VDD domain by an
+NMOS pair with 1.8 V on its gates, and the decoder takes the 1.8 V address
+lines directly. The 4 x 4 tile of cells is drawn by one gdstk script
+(`layout/tile4x4.py`), passes DRC and LVS, and is simulated extracted in the
+column and tile benches.
 
 ## 1. Block diagram
 
@@ -26,7 +29,7 @@ The macro's blocks and the signals between them are shown below.
    |
  +-v---------------------+  A_Q, A_QB, WLENB, WWLENB at 1.8 V
  | seq.sv in d_cosim     |-------------------------------------------+
- | bridges, complements  |                                           |
+ | bridges, inv_1 cells  |                                           |
  +-----------+-----------+                                           v
              | D_Q PRE_B WDEN SAE WLEN WWLEN, each with its     +-----------+
              v complement                                       | rowdec    |
@@ -48,57 +51,117 @@ The macro's blocks and the signals between them are shown below.
 ## 2. Results
 
 Every row of the specification is listed below with its limit, the figure
-measured, the corner, and where the figure comes from. All figures come from
-`signoff run signoff/sram.toml` or `signoff sim signoff/sram.toml BENCH`
-on the schematic netlists (nothing is drawn or extracted yet, and the model
-does not exist yet). Rows not met are in `signoff/pending` with their reason.
+measured, the corner and where the figure comes from. The figures come from
+`signoff run signoff/sram.toml` in the run of `.ci/run` on a clean clone of
+section 5, in which the column bench simulated the extracted tile and every
+other block its schematic. Rows not met are in `signoff/pending` with their
+reason.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | pattern_typical, bit errors | 0 | 0 | tt | schematic | `macro` |
 | pattern, bit errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | schematic | `macro` |
-| read_access | at most 60 ns | 53.3 ns | ss | schematic (tile not drawn yet) | `column` |
-| write_time | at most 30 ns | 21.3 ns | ss | schematic | `column` |
-| hold_current | at most 3 uA | 0.64 uA | ff | schematic | `hold` |
+| read_access | at most 60 ns | 53.8 ns, split 213 mV at SAE | ss | extracted tile | `column` |
+| write_time | at most 30 ns | 26.1 ns | ss | extracted tile | `column` |
+| hold_current | at most 3 uA | 0.77 uA | ff | schematic | `hold` |
 | hold_snm, least of 50 samples | at least 50 mV | 101.2 mV (fs) | every corner, 0.55 V | schematic | `snm` |
-| sa_offset, sigma of 40 samples | at most 12 mV | 9.6 mV | tt | schematic | `sa` |
-| power | at most 12 uW | 11.6 uW | tt | schematic | `power` |
+| sa_offset, sigma of 40 samples | at most 12 mV | 11.1 mV | tt | schematic | `sa` |
+| power | at most 12 uW | 11.81 uW | tt | schematic | `power` |
 | model_read | at most 15 % | not built | every corner | model | `model` (pending) |
 | seq_bench, failures | 0 | not built | once | logic | `seq` (pending) |
 | seq_reset, unknown outputs | 0 | not built | once | logic | `seq` (pending) |
 | flow_violations | 0 | not built | once | flow | `flow` (pending) |
 | flow_setup, flow_hold | at least 0 ns | not built | once | flow | `flow` (pending) |
 | write_margin (stretch), least of 50 samples | at least 60 mV | 241.9 mV | ss | schematic | `wm` |
-| retention (stretch), flipped bits | 0 | 0 | every corner, 0.45 V | schematic | `retention` |
+| retention (stretch), flipped bits | 0 | 0 at each corner | every corner, 0.45 V | schematic | `retention` |
 
-The design adds three rows of its own in `signoff/sram.toml`, listed below.
+The power figure is the VDD rail plus the 1.8 V supply of the `inv_1` cells
+that drive the macro's 1.8 V lines, whose own switching is counted against
+the macro: 10.18 uW on VDD and 1.64 uW on the 1.8 V cells at tt. The hold bench prints the 1.8 V cells' current
+beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power will come from
+its flow, which is not built yet.
+
+The design adds rows of its own in `signoff/sram.toml`, listed below.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | read_split, mean less three sigma of 50 samples | at least 50 mV | 210.5 mV (ss), 118.5 mV (fs) | ss, fs | schematic | `iread` |
-| column_read, wrong bits in the column bench | 0 | 0 | ss | schematic | `column` |
 | hold_data, cells lost in the hold run | 0 | 0 | ff | schematic | `hold` |
+| column_read, wrong bits in the column bench | 0 | 0 | ss | extracted tile | `column` |
+| read_access_cold_sf | at most 60 ns | 52.0 ns | sf, 0 C | extracted tile | `column` |
+| column_read_cold_ff, wrong bits | 0 | 0 (read access 41.5 ns) | ff, 0 C | extracted tile | `column` |
+| word_line_left, highest WL or WWL at the next capture | at most 30 mV | 0 mV | ss | extracted tile | `column` |
+| word_line_left_cold_sf | at most 30 mV | 0 mV | sf, 0 C | extracted tile | `column` |
+| latch_drift, Q from its rail through long idles | at most 5 mV | 0.55 mV (fs) | every corner | schematic | `latch` |
+| latch_read, wrong reads | 0 | 0 | every corner | schematic | `latch` |
 
-The column bench was also run at fs outside sign-off: 53.1 ns read access,
-16.3 ns write time and no wrong bit (schematic). Two steps of the read and
-write budgets are still over their shares at ss, though inside the limits:
-the word line reaches 90 % 7.2 ns after h1 (budget 6 ns), and Q is valid
-14.1 to 14.5 ns after SAE (budget 12 ns). The power figure covers the macro's VDD
-alone; the sequencer's power comes from the flow, which is not built yet.
+The sram configuration carries one planted fault, the keeper NMOS of the
+amplifier's output latch taking Q on its gate in place of its complement,
+which `latch_drift` catches at every corner.
 
-## 3. CPU time
+The tile has a configuration of its own, `signoff/tile.toml`, judged on the
+extracted layout (`signoff run signoff/tile.toml` in the same CI run, SIGNOFF PASS).
 
-The whole-array benches are the long ones. A four-access macro run at tt took
-1821 time points and 74 s of analysis on one core with KLU and a TMAX of
-2.5 ns. One full `macro` corner (64 accesses, 12.9 us) took about 21 minutes
-of wall time on one core while the other four corners, `power` and `column`
-ran beside it on the same 8-core machine. The whole of `.ci/run` on a clean
-clone with an empty HOME took 26 minutes of wall time on that machine: about
-5 minutes to build (most of it the sizing sweeps) and test, and 1275 s for
-`signoff run`, which ran its benches side by side and ended SIGNOFF OPEN with
-only the pending rows open.
+| Row or check | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| tile_pattern, bit errors | 0 | 0 at each corner | every corner | extracted tile | `tile` |
+| DRC, KLayout deck and Magic's full rules | no error | 0 errors | | layout | `drc` |
+| LVS against `cells/tile4x4.sp` | match | match, 160 devices and 22 ports | | layout | `lvs` |
+| planted faults | caught | caught (a WL p-well tap strapped to WWL, found by LVS) | | | `faults` |
 
-## 4. Use
+## 3. Layout
+
+The cell is drawn at 3.10 um along the word lines by 12.985 um along the
+bitlines (40.3 um2), and the 4 x 4 tile with its deep n-well rings, substrate
+guard ring and supply spines measures 17.95 x 53.89 um, 967.33 um2 in the LVS
+run (`tile4x4.area_um2`). Two rows share one deep n-well at VDD. Inside it
+each row has its WWL p-well (MN1 to MN4) and its WL p-well (MN5, MN6),
+separated by n-well and each tapped to its own word line in every cell. The
+WWLB n-well of MP1 and MP2 lies 4.5 um from the deep n-well, and MN7 and MN8
+sit on the substrate in that gap. Every device of one kind has one
+orientation, and the two halves of a cell are mirrored. The wire estimates of
+the schematic array and of the cells outside the tile in the column bench
+follow the extracted tile's capacitance per cell (bitline 1.80 fF, WL 1.06 fF,
+WWL 1.09 fF, WWLB 0.73 fF), and the wells view of the extracted tile leaves
+out the well area capacitance that Magic already extracts.
+
+![4 x 4 tile](doc/tile4x4.png)
+
+## 4. Records
+
+These runs are too long for CI or are not rows. Each was run once by the make
+target named, on the commit that its record names, and its record is under
+`doc/records/`.
+
+| Record | Target | Result |
+|---|---|---|
+| power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.81 uW, ss 8.28 uW, ff 33.97 uW, sf 11.62 uW, fs 9.37 uW, no bit error (schematic) |
+| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.093 and 0.765 uA at 0, 27 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
+| forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 46.9 uA, WL p-wells 41.2 uA, n-well 5.0 uA, decoder PNP 14.9 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 33.4 uA; the unselected row beside it at most 18 nA (schematic) |
+| crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
+| forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
+
+Two results limit the design as it stands. The sense amplifier's offset sigma
+exceeds 12 mV at five crossings with fast NMOS (up to 15.1 mV at ff with
+high-resistance poly), though the split at those corners is above 540 mV. The
+write rests on the forward body bias that the kit's models extrapolate: with
+every forward-biased body limited to 0.3 V, a write at ss takes 48.4 ns and at
+fs, 0 C no write completes.
+
+## 5. CPU time
+
+The whole of `.ci/run` on a clean clone of commit b459222 with an empty HOME
+took 38 minutes of wall time on this 8-core machine, with the datasheet
+records of section 4 running beside it for about 15 of them. About 5 minutes
+went to the build (most of it the sizing sweeps) and the tests. The spec group
+of `signoff run signoff/sram.toml` took 1915 s and that of
+`signoff run signoff/tile.toml` 85 s, where DRC, LVS and extraction of the
+tile take under 10 s. The five `macro`
+corners run side by side and set the length of the first; one takes about
+26 minutes beside the other runs. A column run takes about 90 s on one core,
+a tile run about 75 s and a power run 6 minutes.
+
+## 6. Use
 
 The main job runs the full macro at the typical corner: the sequencer writes
 a checkerboard into words 0 to 15 in address order, reads all 16 back, writes
@@ -108,26 +171,30 @@ line per word read and the bit errors.
     make macro
 
 The tests build everything from source (sequencer, typed-out array and tile,
-access patterns, sizing tables), run pytest, and then `signoff run` on every
-configuration in `signoff/`:
+access patterns, sizing tables, the tile's GDS), run pytest, and then
+`signoff run` on every configuration in `signoff/`:
 
     make check
 
 `signoff` is a tool that this project needs and does not contain. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list. `.ci/run` installs what
-the tests use and runs `make check`.
+the tests use and runs `make check`. `make records` renews the records of
+section 4, and `make layout-png` the picture of the tile.
 
-## 5. Files
+## 7. Files
 
 The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `array16x16.sp`, `tile4x4.sp` and `tile4x4_wells.sp` are typed out by `gen_array.py`, and `junction_models.py` types out the well junction cards |
+| `layout/` | `tile4x4.py` draws the tile into `build/gds`, `plot_tile.py` draws its picture |
 | `rtl/seq.sv` | access sequencer |
-| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, and `stim_*` are typed out by `stimulus.py` |
+| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, `stim_*` are typed out by `stimulus.py`, and `standard_cells.py` types out the kit's `inv_1` with junction areas |
 | `measure/` | post-processing of the benches that need more than `meas` |
 | `sizing/` | gm/ID, mismatch and delay sweeps, and the tables they write |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `records/` | the configuration of the crossings runs, outside sign-off |
+| `tests/` | pytest cases, planted faults (`faults/`) and the what-if patch (`whatif/`) |
+| `doc/` | design review table, design failures, crossings, records and the tile picture |
