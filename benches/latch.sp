@@ -56,23 +56,37 @@ XWELLS0  WL0   WWL WWLB VDD 0 cell10t_wells
 XCELL1   BL BLB WL1   WWL WWLB VDD 0 cell10t
 XWELLS1  WL1   WWL WWLB VDD 0 cell10t_wells
 XCELL2   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS2   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL3   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS3   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL4   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS4   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL5   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS5   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL6   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS6   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL7   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS7   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL8   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS8   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL9   BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS9   WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL10  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS10  WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL11  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS11  WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL12  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS12  WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL13  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS13  WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL14  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS14  WLOFF WWL WWLB VDD 0 cell10t_wells
 XCELL15  BL BLB WLOFF WWL WWLB VDD 0 cell10t
+XWELLS15  WLOFF WWL WWLB VDD 0 cell10t_wells
 
-* 16 cells of 13.0 um at 0.15 fF/um
-CW_BL    BL   0  31.2f
-CW_BLB   BLB  0  31.2f
+* 16 cells of the extracted tile's bitline wire, 1.80 fF a cell
+CW_BL    BL   0  28.8f
+CW_BLB   BLB  0  28.8f
 
 XPRECHARGE  BL BLB PRE_B VDD precharge
 XWRITE      BL BLB D WDEN VDD 0 write_driver

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Netlists that instantiate cells or tiles, and the views that must pair up.
 NETLISTS = ["cells/array16x16.sp", "benches/column.sp", "benches/iread.sp",
-            "benches/snm.sp", "benches/wm.sp", "benches/retention.sp"]
+            "benches/snm.sp", "benches/wm.sp", "benches/retention.sp",
+            "benches/latch.sp", "benches/tile.sp"]
 PAIRS = {"cell10t": "cell10t_wells", "tile4x4": "tile4x4_wells"}
 
 
