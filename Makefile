@@ -182,13 +182,34 @@ power-record: models seq
 hold-record: models seq
 	@mkdir -p $(RECORDS) build/records
 	@start=$$(date +%s); \
-	$(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,27,70 -j $(RECORD_JOBS) --out build/records/hold > build/records/hold.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,10,20,27,40,55,70 -j $(RECORD_JOBS) --out build/records/hold > build/records/hold.log 2>&1; \
 	status=$$?; seconds=$$(( $$(date +%s) - start )); \
-	{ echo "hold       macro idle, clock stopped, ff, 0.65 V, 0 27 and 70 C"; \
-	  echo "run        $(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,27,70 (exit $$status, $$seconds s)"; \
+	{ echo "hold       macro idle, clock stopped, ff, 0.65 V, 0 to 70 C"; \
+	  echo "run        $(SIGNOFF) sim $(CONFIG) hold --corner ff --at temp=0,10,20,27,40,55,70 (exit $$status, $$seconds s)"; \
 	  $(RECORD_TREE); \
 	  for folder in build/records/hold/spec/hold/*; do \
 	    echo; echo "run        $$(basename $$folder)"; \
 	    grep -h -E '^(hold_[a-z_]*ua|hold_cells_lost) *= ' $$folder/run.log || echo "no figures"; \
 	  done; } > $(RECORDS)/hold.txt
 	cat $(RECORDS)/hold.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Each plot names its run folder under build/plots, or its record, in its
+# footer. The hold and power plots read the records of the targets above.
+
+PLOT_RUNS := build/plots
+
+.PHONY: plots
+
+plots: models seq layout
+	$(SIGNOFF) sim $(CONFIG) snm --corner fs --samples 0 --out $(PLOT_RUNS)/snm
+	$(SIGNOFF) sim $(CONFIG) sa --corner tt --samples 40 -j $(RECORD_JOBS) --out $(PLOT_RUNS)/sa
+	$(SIGNOFF) sim $(CONFIG) column --corner ss -j $(RECORD_JOBS) --out $(PLOT_RUNS)/column
+	$(PYTHON) doc/plots.py butterfly --run $(PLOT_RUNS)/snm --out doc/plot_butterfly.png
+	$(PYTHON) doc/plots.py offset --run $(PLOT_RUNS)/sa --out doc/plot_offset.png
+	$(PYTHON) doc/plots.py read --run $(PLOT_RUNS)/column/spec/column/ss --out doc/plot_read_ss.png
+	$(PYTHON) doc/plots.py write --run $(PLOT_RUNS)/column/spec/column/ss --out doc/plot_write_ss.png
+	$(PYTHON) doc/plots.py hold --run $(RECORDS)/hold.txt --out doc/plot_hold_temperature.png
+	$(PYTHON) doc/plots.py power --run $(RECORDS)/power.txt --out doc/plot_power.png
