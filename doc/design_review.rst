@@ -86,7 +86,10 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - serious
      - 40 MHz on both edges, static, on the digital rail
      - ``flow`` power figure
-     - Sequencer as fixed. The flow and its power figure are open (pending)
+     - Sequencer as fixed, routed with no violation and positive slack at
+       both corners (*CI*). Its power still exceeds the macro's: 135.4 uW
+       during accesses and 93.7 uW idle with the clock running, against
+       11.8 uW for the macro. Open as finding S1
    * - R10
      - An LVT read driver raises hold leakage
      - minor
@@ -136,7 +139,7 @@ as at a design review, with the column bench run at sf, 0 C, 0.55 V, a
 crossing that the sign-off corners leave out. Each finding below is listed
 with its failing case, severity, fix, the test or run that covers it and its
 state. Figures marked *CI* come from the final ``signoff run`` of this
-release (section 3 of the README); the others name their ``signoff sim`` run.
+release (section 5 of the README); the others name their ``signoff sim`` run.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +234,61 @@ release (section 3 of the README); the others name their ``signoff sim`` run.
      - ``column`` reads with D held at all ones
      - Fixed: the split no longer depends on D (218 to 219 mV in either
        state at ss)
+
+3. Findings on the model, sequencer bench and flow
+==================================================
+
+The model, the sequencer's bench and its flow were read in the same way once
+their first runs stood. Each finding is listed with its failing case,
+severity, fix, the test or run that covers it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - S1
+     - The sequencer draws 93.7 uW with CS low and the clock running, almost
+       200 times the macro's hold power at ff, 70 C, because its 35
+       flip-flops are clocked at every edge
+     - serious for an always-on buffer
+     - None in this release: the clock must be stopped while the macro
+       idles, which the sequencer allows. Clock gating is left to a later
+       release
+     - ``flow`` figures ``power_idle_clock_uw`` and ``leakage_hot_nw``
+     - Open, stated in the datasheet's limitations
+   * - S2
+     - OpenRCX wrote the clock-tree buffers, named after the clock bit
+       ``pins_in[23]``, with escaped brackets that ``read_spef`` could not
+       place, so the clock buffers lost their parasitics (also in the flow's
+       own final report)
+     - serious
+     - The buffers are renamed after clock-tree synthesis
+       (``flow/names.tcl``), and ``flow/run.py`` fails on any SPEF line that
+       it cannot place
+     - ``flow``
+     - Fixed
+   * - S3
+     - The plan's phase table closes a read's word line at h4 and drops SAE
+       at h6, while the sequencer closes WLEN at h3 and drops SAE at h5
+       (finding D8)
+     - minor
+     - The sequencer bench checks its own table of the sequencer's plan,
+       which the datasheet gives
+     - ``seq`` (row ``seq_bench``)
+     - Fixed in the documents
+   * - S4
+     - The model's least resolvable split is the least split of its sense
+       run, not a multiple of the amplifier's offset
+     - minor
+     - None: the sense run has no mismatch, and benches share no results.
+       The split at SAE is at least 125 mV at every corner, against about
+       30 mV
+     - ``model`` figure ``split_min_mv``
+     - Stands, stated in the datasheet's limitations
+

@@ -240,3 +240,22 @@ circuits.
        more than five times slower
      - Extra nodes and small steps on every rail
      - One equal supply for each block
+   * - flow
+     - The clock-tree buffers were missing from the routed sequencer's
+       parasitics, with 31 warnings in the flow's own final report
+     - OpenRCX wrote the buffers, named after the clock bit ``pins_in[23]``,
+       with escaped brackets that ``read_spef`` could not place
+     - Buffers renamed after clock-tree synthesis (``flow/names.tcl``); the
+       flow bench fails on any SPEF line that it cannot place
+   * - flow
+     - The timer replaced the inputs' 1 ns edges with the RC of the bench's
+       1 kohm source
+     - ``set_drive`` overrides ``set_input_transition``
+     - ``set_input_transition`` alone, since the 1 kohm adds a few ps
+   * - seq
+     - With CS low and the clock running the routed sequencer draws 93.7 uW,
+       almost 200 times the macro's hold power at ff, 70 C
+     - All 35 flip-flops take every clock edge, and the capture registers
+       hold their value through a feedback multiplexer
+     - Not fixed in this release: the clock must be stopped while the macro
+       idles. Clock gating is left to a later release

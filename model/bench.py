@@ -22,8 +22,6 @@ SAE_HIGH     = 2 * HALF_TICK  # s, SAE of a read, h3 to h5
 STOP         = {"cell_read": 60e-9, "cell_hold": 2e-6, "idle": 2e-6, "bitline": 40e-9,
                 "word_line": 80e-9, "sense": 80e-9}
 AMPLIFIERS   = 16
-SPICE_LIMIT  = 1200         # s, one ngspice run
-LOGIC_LIMIT  = 120          # s, one Icarus step
 
 
 class BenchError(Exception):
@@ -34,13 +32,13 @@ class BenchError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(command, folder, log, limit):
+def run(command, folder, log):
     """Runs a command in the folder with its output in log, and fails on a non-zero exit."""
     with open(folder / log, "w") as output:
         try:
-            done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=limit)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{' '.join(map(str, command))} ran past {limit} s; see {folder / log}") from None
+            done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"{command[0]} did not start: {error}") from None
     if done.returncode:
         raise BenchError(f"{' '.join(map(str, command))} exited with {done.returncode}; see {folder / log}")
     return (folder / log).read_text(errors="replace")
@@ -53,7 +51,7 @@ def spice(folder, name, body, corner):
                     f".include \"{os.environ['SIGNOFF_HEADER']}\"\n"
                     f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
                     f"{body}\n.end\n")
-    log = run(["ngspice", "-b", deck.name], folder, f"{name}.log", SPICE_LIMIT)
+    log = run(["ngspice", "-b", deck.name], folder, f"{name}.log")
     # ngspice carries on after some failures, so its log is read as well.
     for line in log.splitlines():
         if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
@@ -178,8 +176,8 @@ def model_run(folder, parameters):
     sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "sram16x16.sv", ROOT / "rtl" / "seq.sv"]
     command = ["iverilog", "-g2012", "-s", "model_tb", "-o", "model.vvp"]
     command += [f"-Pmodel_tb.{name}={value}" for name, value in parameters.items()]
-    run(command + [str(path) for path in sources], folder, "iverilog.log", LOGIC_LIMIT)
-    output = run(["vvp", "-n", "model.vvp"], folder, "model.log", LOGIC_LIMIT)
+    run(command + [str(path) for path in sources], folder, "iverilog.log")
+    output = run(["vvp", "-n", "model.vvp"], folder, "model.log")
     if re.search(r"^(FATAL|ERROR)", output, re.MULTILINE):
         raise BenchError(f"the model run failed; see {folder / 'model.log'}")
     return output

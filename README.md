@@ -18,7 +18,10 @@ cells on their own 1.8 V supply, so each is driven into the VDD domain by an
 NMOS pair with 1.8 V on its gates, and the decoder takes the 1.8 V address
 lines directly. The 4 x 4 tile of cells is drawn by one gdstk script
 (`layout/tile4x4.py`), passes DRC and LVS, and is simulated extracted in the
-column and tile benches.
+column and tile benches. The datasheet, `doc/datasheet.rst`, gives the pins,
+the operation with its waveforms, every figure with its corner, source and
+run, the real-number model and its agreement, the sequencer's flow figures
+and the limitations as they stand.
 
 ## 1. Block diagram
 
@@ -54,8 +57,8 @@ Every row of the specification is listed below with its limit, the figure
 measured, the corner and where the figure comes from. The figures come from
 `signoff run signoff/sram.toml` in the run of `.ci/run` on a clean clone of
 section 5, in which the column bench simulated the extracted tile and every
-other block its schematic. Rows not met are in `signoff/pending` with their
-reason.
+other block its schematic. Both configurations ended in SIGNOFF PASS, and
+`signoff/pending` is empty.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -67,19 +70,20 @@ reason.
 | hold_snm, least of 50 samples | at least 50 mV | 101.2 mV (fs) | every corner, 0.55 V | schematic | `snm` |
 | sa_offset, sigma of 40 samples | at most 12 mV | 11.1 mV | tt | schematic | `sa` |
 | power | at most 12 uW | 11.81 uW | tt | schematic | `power` |
-| model_read | at most 15 % | not built | every corner | model | `model` (pending) |
-| seq_bench, failures | 0 | not built | once | logic | `seq` (pending) |
-| seq_reset, unknown outputs | 0 | not built | once | logic | `seq` (pending) |
-| flow_violations | 0 | not built | once | flow | `flow` (pending) |
-| flow_setup, flow_hold | at least 0 ns | not built | once | flow | `flow` (pending) |
+| model_read | at most 15 % | 0.40 to 0.98 %, worst 0.98 % at sf | every corner | model against extracted tile | `model` |
+| seq_bench, failures | 0 | 0 of 68218 checks | once | logic in Icarus | `seq` |
+| seq_reset, unknown outputs | 0 | 0 of 5040 samples | once | logic in Icarus | `seq` |
+| flow_violations | 0 | 0 | once | routed sequencer | `flow` |
+| flow_setup, flow_hold | at least 0 ns | setup 1.088 ns (slow), hold 0.303 ns (fast) | slow and fast Liberty | routed sequencer | `flow` |
 | write_margin (stretch), least of 50 samples | at least 60 mV | 241.9 mV | ss | schematic | `wm` |
 | retention (stretch), flipped bits | 0 | 0 at each corner | every corner, 0.45 V | schematic | `retention` |
 
 The power figure is the VDD rail plus the 1.8 V supply of the `inv_1` cells
 that drive the macro's 1.8 V lines, whose own switching is counted against
 the macro: 10.18 uW on VDD and 1.64 uW on the 1.8 V cells at tt. The hold bench prints the 1.8 V cells' current
-beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power will come from
-its flow, which is not built yet.
+beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power comes from
+its flow: 135.4 uW during accesses and 93.7 uW with CS low and the clock running, at tt and 1.8 V. Its clock costs far more than the macro, so it must be
+stopped while the macro idles (datasheet, sections 6 and 9).
 
 The design adds rows of its own in `signoff/sram.toml`, listed below.
 
@@ -95,9 +99,12 @@ The design adds rows of its own in `signoff/sram.toml`, listed below.
 | latch_drift, Q from its rail through long idles | at most 5 mV | 0.55 mV (fs) | every corner | schematic | `latch` |
 | latch_read, wrong reads | 0 | 0 | every corner | schematic | `latch` |
 
-The sram configuration carries one planted fault, the keeper NMOS of the
-amplifier's output latch taking Q on its gate in place of its complement,
-which `latch_drift` catches at every corner.
+The sram configuration carries three planted faults. The keeper NMOS of the
+amplifier's output latch takes Q on its gate in place of its complement,
+which `latch_drift` catches at every corner. The cell's read drivers lose
+their LVT flavour, which cuts the read current that the model characterises
+from 667 to 62 nA at ss and which `read_split` catches at ss and fs. The
+sequencer raises SAE a half-tick early, which `seq_bench` catches.
 
 The tile has a configuration of its own, `signoff/tile.toml`, judged on the
 extracted layout (`signoff run signoff/tile.toml` in the same CI run, SIGNOFF PASS).
@@ -136,7 +143,7 @@ target named, on the commit that its record names, and its record is under
 | Record | Target | Result |
 |---|---|---|
 | power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.81 uW, ss 8.28 uW, ff 33.97 uW, sf 11.62 uW, fs 9.37 uW, no bit error (schematic) |
-| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.093 and 0.765 uA at 0, 27 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
+| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.035, 0.063, 0.093, 0.188, 0.393 and 0.765 uA at 0, 10, 20, 27, 40, 55 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
 | forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 46.9 uA, WL p-wells 41.2 uA, n-well 5.0 uA, decoder PNP 14.9 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 33.4 uA; the unselected row beside it at most 18 nA (schematic) |
 | crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
 | forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
@@ -150,16 +157,16 @@ fs, 0 C no write completes.
 
 ## 5. CPU time
 
-The whole of `.ci/run` on a clean clone of commit b459222 with an empty HOME
-took 38 minutes of wall time on this 8-core machine, with the datasheet
-records of section 4 running beside it for about 15 of them. About 5 minutes
+The whole of `.ci/run` on a clean clone of commit b76c820 with an empty HOME
+took 36 minutes (2180 s) of wall time on this 8-core machine. About 5 minutes
 went to the build (most of it the sizing sweeps) and the tests. The spec group
-of `signoff run signoff/sram.toml` took 1915 s and that of
-`signoff run signoff/tile.toml` 85 s, where DRC, LVS and extraction of the
-tile take under 10 s. The five `macro`
-corners run side by side and set the length of the first; one takes about
-26 minutes beside the other runs. A column run takes about 90 s on one core,
-a tile run about 75 s and a power run 6 minutes.
+of `signoff run signoff/sram.toml` took 1812 s, its planted faults 15 s, and
+the spec group of `signoff run signoff/tile.toml` 103 s, where DRC, LVS and
+extraction of the tile take under 10 s. The five `macro` corners run side by
+side and set the length of the first; one takes about 26 minutes beside the
+other runs. A column run takes about 90 s on one core, a tile run about 75 s,
+a power run 6 minutes, a `model` corner 3 to 4.5 minutes and the `flow` bench
+about one minute.
 
 ## 6. Use
 
@@ -180,7 +187,8 @@ access patterns, sizing tables, the tile's GDS), run pytest, and then
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list. `.ci/run` installs what
 the tests use and runs `make check`. `make records` renews the records of
-section 4, and `make layout-png` the picture of the tile.
+section 4, `make layout-png` the picture of the tile, and `make plots` the
+datasheet's plots from the runs that each names.
 
 ## 7. Files
 
@@ -191,10 +199,12 @@ The sources are laid out as follows.
 | `cells/` | one hand-written SPICE subcircuit per block; `array16x16.sp`, `tile4x4.sp` and `tile4x4_wells.sp` are typed out by `gen_array.py`, and `junction_models.py` types out the well junction cards |
 | `layout/` | `tile4x4.py` draws the tile into `build/gds`, `plot_tile.py` draws its picture |
 | `rtl/seq.sv` | access sequencer |
-| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, `stim_*` are typed out by `stimulus.py`, and `standard_cells.py` types out the kit's `inv_1` with junction areas |
+| `model/` | real-number model `sram16x16.sv`, its testbench and the `model` bench (`bench.py`) |
+| `flow/` | the sequencer's stock OpenROAD flow (`run.py`), its constraints and power scripts |
+| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, `stim_*` are typed out by `stimulus.py`, and `standard_cells.py` types out the kit's `inv_1` with junction areas; `model/` holds the model's block decks, and `seq.py` runs the sequencer's bench (`seq_tb.sv`) and reset test (`seq_reset_tb.sv`) |
 | `measure/` | post-processing of the benches that need more than `meas` |
 | `sizing/` | gm/ID, mismatch and delay sweeps, and the tables they write |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `records/` | the configuration of the crossings runs, outside sign-off |
 | `tests/` | pytest cases, planted faults (`faults/`) and the what-if patch (`whatif/`) |
-| `doc/` | design review table, design failures, crossings, records and the tile picture |
+| `doc/` | datasheet, design review table, design failures, crossings, records, the plots and `plots.py`, which draws them |
