@@ -120,52 +120,42 @@ def window(found, start, stop):
     return {name: values[keep] for name, values in found.items()}
 
 
-def plot_read(run, out, capture_ns=550.0, row=1, bit=12):
+def access(run, capture_ns):
+    """Folder, time from the capture edge in ns, and the waveforms of one access."""
     folder, found = column_waves(run)
     edges = column.crossings(found["time"], found["clk"], column.CLOCK_LEVEL, True)
     capture = float(edges[np.argmin(np.abs(edges - capture_ns * 1e-9))])
     part = window(found, capture - 5e-9, capture + 90e-9)
-    time = (part["time"] - capture) * 1e9
+    return folder, (part["time"] - capture) * 1e9, part
 
+
+def plot_access(run, out, capture_ns, title, traces, legend):
+    """Clock and the traces (vector, label, width) of one access of the column run."""
+    folder, time, part = access(run, capture_ns)
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
     axes.plot(time, part["clk"] / 3, color="0.6", label="CLK / 3 (1.8 V rail)")
-    axes.plot(time, part[f"wl{row}"], label=f"WL{row}")
-    axes.plot(time, part["sae"], label="SAE")
-    axes.plot(time, part[f"bl{bit}"], label=f"BL{bit}")
-    axes.plot(time, part[f"blb{bit}"], label=f"BLB{bit}")
-    axes.plot(time, part[f"q{bit}"], label=f"Q{bit}", linewidth=2)
+    for name, label, width in traces:
+        axes.plot(time, part[name], label=label, linewidth=width)
     axes.set_xlabel("time from the capturing clock edge (ns)")
     axes.set_ylabel("V")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="lower right")
-    axes.set_title(f"Read of row {row}, bit {bit} (tile cell), {folder.name}", fontsize=9)
+    axes.legend(fontsize=7, ncol=3, loc=legend)
+    axes.set_title(f"{title}, {folder.name}", fontsize=9)
     footer(figure, f"extracted tile in the column bench, {run}")
     save(figure, out)
+
+
+def plot_read(run, out, capture_ns=550.0, row=1, bit=12):
+    traces = [(f"wl{row}", f"WL{row}", 1.5), ("sae", "SAE", 1.5), (f"bl{bit}", f"BL{bit}", 1.5),
+              (f"blb{bit}", f"BLB{bit}", 1.5), (f"q{bit}", f"Q{bit}", 2)]
+    plot_access(run, out, capture_ns, f"Read of row {row}, bit {bit} (tile cell)", traces, "lower right")
 
 
 def plot_write(run, out, capture_ns=150.0, row=1, bit=12):
-    folder, found = column_waves(run)
-    edges = column.crossings(found["time"], found["clk"], column.CLOCK_LEVEL, True)
-    capture = float(edges[np.argmin(np.abs(edges - capture_ns * 1e-9))])
-    part = window(found, capture - 5e-9, capture + 90e-9)
-    time = (part["time"] - capture) * 1e9
     cell = f"xtile.r{row}c{bit - column.TILE_FIRST}"
-
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
-    axes.plot(time, part["clk"] / 3, color="0.6", label="CLK / 3 (1.8 V rail)")
-    axes.plot(time, part[f"wl{row}"], label=f"WL{row}")
-    axes.plot(time, part[f"wwl{row}"], label=f"WWL{row}")
-    axes.plot(time, part[f"bl{bit}"], label=f"BL{bit}")
-    axes.plot(time, part[f"blb{bit}"], label=f"BLB{bit}")
-    axes.plot(time, part[f"{cell}_q"], label="cell Q", linewidth=2)
-    axes.plot(time, part[f"{cell}_qb"], label="cell QB", linewidth=2)
-    axes.set_xlabel("time from the capturing clock edge (ns)")
-    axes.set_ylabel("V")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="center right")
-    axes.set_title(f"Write of row {row}, bit {bit} (tile cell), {folder.name}", fontsize=9)
-    footer(figure, f"extracted tile in the column bench, {run}")
-    save(figure, out)
+    traces = [(f"wl{row}", f"WL{row}", 1.5), (f"wwl{row}", f"WWL{row}", 1.5), (f"bl{bit}", f"BL{bit}", 1.5),
+              (f"blb{bit}", f"BLB{bit}", 1.5), (f"{cell}_q", "cell Q", 2), (f"{cell}_qb", "cell QB", 2)]
+    plot_access(run, out, capture_ns, f"Write of row {row}, bit {bit} (tile cell)", traces, "center right")
 
 
 # ------------------------------------------------------------------------------
