@@ -80,7 +80,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - serious
      - CPU time measured on a four-access run, explicit TMAX, saved nets only
      - CPU time record in the datasheet
-     - A four-access run: 1821 time points, 74 s with KLU and TMAX 2.5 ns. One ``macro`` corner: about 26 minutes beside the other runs. The whole CI run is recorded in the README
+     - A four-access run: 1821 time points, 74 s with KLU and TMAX 2.5 ns. One ``macro`` corner: 26 to 45 minutes beside the other runs in three CI runs. The CI runs are recorded in the README
    * - R9
      - An 80 MHz sequencer on 1.8 V would outspend the macro
      - serious

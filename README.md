@@ -164,9 +164,14 @@ of `signoff run signoff/sram.toml` took 1812 s, its planted faults 15 s, and
 the spec group of `signoff run signoff/tile.toml` 103 s, where DRC, LVS and
 extraction of the tile take under 10 s. The five `macro` corners run side by
 side and set the length of the first; one takes about 26 minutes beside the
-other runs. A column run takes about 90 s on one core, a tile run about 75 s,
-a power run 6 minutes, a `model` corner 3 to 4.5 minutes and the `flow` bench
-about one minute.
+other runs. The same run on commit f4bcf3e took 40 minutes (2415 s), and on
+commit 1d0da86 58 minutes, with 2862 s in the spec group of the sram
+configuration and 142 s in that of the tile, where the `macro` runs at ff and
+fs each took about 45 minutes. The three runs printed equal figures; only
+their times differ, and each stayed inside the 120 minutes that CI allows. A
+column run takes about 90 s on one core, a tile run about 75 s, a power run 6
+minutes, a `model` corner 3 to 4.5 minutes and the `flow` bench about one
+minute.
 
 ## 6. Use
 
