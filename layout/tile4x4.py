@@ -33,26 +33,41 @@ PIN  = {MET1: (68, 16), MET2: (69, 16)}
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
 # ------------------------------------------------------------------------------
+# Rules of the kit that set the pitch (um)
+# ------------------------------------------------------------------------------
+
+NWELL_WIDTH      = 0.84                 # nwell.1
+DNWELL_TO_NWELL  = 4.5                  # nwell.7, deep n-well to an unrelated n-well
+PDIFF_IN_NWELL   = 0.18                 # diff/tap.8, n-well enclosure of p+ diffusion
+RING_OUTSIDE     = 0.4                  # nwell.5a, n-well ring past the deep n-well
+RING_INSIDE      = 1.03                 # nwell.6, deep n-well past the ring's hole
+
+# ------------------------------------------------------------------------------
 # Pitch and stack of one row (um)
 # ------------------------------------------------------------------------------
 # A row runs from its VDD rail (y = 0) to the middle of the deep n-well it
-# shares with the mirrored row above. The deep n-well keeps 4.5 um from the
-# WWLB n-well, and the gap holds the read drivers MN7 and MN8 on the substrate.
+# shares with the mirrored row above. The deep n-well keeps its spacing from
+# the WWLB n-well, and the gap holds the read drivers MN7 and MN8 on the
+# substrate. The n-well between the two WL p-wells is of minimum width about
+# the mirror line.
 
 ROWS    = 4
 COLUMNS = 4
 
+# pull-up MP1 and MP2 as drawn
+MP_W = 0.42
+MP_L = 0.75
+
+MP_DIFF   = (0.845, 0.845 + MP_W)       # bottom and top of the pull-up's diffusion
+WWLB_WELL = (0.635, max(0.635 + NWELL_WIDTH, MP_DIFF[1] + PDIFF_IN_NWELL))
+DEEP_WELL = WWLB_WELL[1] + DNWELL_TO_NWELL
+SPLIT     = (9.365, 9.365 + NWELL_WIDTH)    # n-well between the WWL and WL p-wells
+MIDDLE    = 12.565                          # n-well between the two WL p-wells
+
 WIDTH  = 3.10
-HEIGHT = 12.985
+HEIGHT = MIDDLE + NWELL_WIDTH / 2
 
-WWLB_WELL = (0.635, 1.475)
-DEEP_WELL = 5.975                       # WWLB n-well + 4.5
-SPLIT     = (9.365, 10.205)             # n-well between the WWL and WL p-wells
-MIDDLE    = 12.565                      # n-well between the two WL p-wells
-
-# Ring of the deep n-well, and the tile's ends past the outer columns
-RING_OUTSIDE = 0.4
-RING_INSIDE  = 1.03
+# Tile's ends past the outer columns
 WELL_END     = 0.5                      # p-wells and WWLB n-well
 LINE_END     = 1.75                     # WWLB, WWL and WL lines, past the VDD spine
 GUARD        = (2.445, 0.645)           # middle of the guard ring's sides, x and y
@@ -136,22 +151,26 @@ def label(cell, layer, text, x, y):
 # has the same orientation.
 
 def half(cell):
-    # pull-up MP1, 0.42/0.75, in the WWLB n-well
-    box(cell, DIFF, -0.125, 0.845, 1.155, 1.265)
-    box(cell, POLY, 0.14, 0.715, 0.89, 1.395)
-    contacts(cell, -0.085, 0.97, 1)
-    box(cell, LI, -0.085, -0.085, 0.085, 1.22)
+    # pull-up MP1 in the WWLB n-well. Its gate starts 0.14 um into the cell and
+    # the drain contact follows the gate; a longer or wider device than
+    # 0.42/0.75 needs the WWLB tap and the cross-coupling moved.
+    bottom, top = MP_DIFF
+    drain = 0.14 + MP_L + 0.055
+    box(cell, DIFF, -0.125, bottom, drain + 0.21, top)
+    box(cell, POLY, 0.14, bottom - 0.13, 0.14 + MP_L, top + 0.13)
+    contacts(cell, -0.085, bottom + 0.125, 1)
+    box(cell, LI, -0.085, -0.085, 0.085, bottom + 0.375)
     box(cell, MCON, -0.085, -0.085, 0.085, 0.085)
-    contacts(cell, 0.945, 0.97, 1)
-    box(cell, PSDM, -0.25, 0.72, 1.30, 1.39)
+    contacts(cell, drain, bottom + 0.125, 1)
+    box(cell, PSDM, -0.25, bottom - 0.125, drain + 0.355, top + 0.125)
 
     # storage node Q: MP1 drain up the gap, over to MN1 and MN3
-    box(cell, LI, 0.945, 0.89, 1.205, 1.22)
-    box(cell, LI, 1.035, 0.89, 1.205, 6.125)
+    box(cell, LI, drain, bottom + 0.045, 1.205, bottom + 0.375)
+    box(cell, LI, 1.035, bottom + 0.045, 1.205, 6.125)
     box(cell, LI, 0.555, 5.955, 1.205, 6.125)
 
     # gate QB of MP1, MN7 and MN1
-    box(cell, POLY, 0.14, 1.395, 0.44, 8.315)
+    box(cell, POLY, 0.14, top + 0.13, 0.44, 8.315)
 
     # read driver MN7, 1.68/0.50, on the substrate
     box(cell, DIFF, -0.125, 3.555, 0.905, 5.235)
