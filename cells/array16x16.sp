@@ -545,6 +545,26 @@ XCELL_R15C15 BL15 BLB15 WL15 WWL15 WWLB15 VDD VSS cell10t
 XWELLS_R15C15 WL15 WWL15 WWLB15 VDD VSS cell10t_wells
 
 * ------------------------------------------------------------------------------
+* Ring decoupling
+* ------------------------------------------------------------------------------
+* deep n-well of rows 0 and 1
+XDECAP_P0 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 2 and 3
+XDECAP_P1 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 4 and 5
+XDECAP_P2 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 6 and 7
+XDECAP_P3 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 8 and 9
+XDECAP_P4 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 10 and 11
+XDECAP_P5 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 12 and 13
+XDECAP_P6 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 14 and 15
+XDECAP_P7 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+
+* ------------------------------------------------------------------------------
 * Wire
 * ------------------------------------------------------------------------------
 CBL0 BL0 VSS 28.8f

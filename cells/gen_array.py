@@ -33,6 +33,11 @@ WIRE_FF_PER_CELL = {"BL": 1.80, "BLB": 1.80, "WL": 1.06, "WWL": 1.09, "WWLB": 0.
 SIDES_CARDS = {"patchwell_pw2dn": "patchwell_pw2dn_sides", "patchwell_ps2dn": "patchwell_ps2dn_sides",
                "patchwell_pd2nw": "patchwell_pd2nw_sides"}
 
+# Decoupling PMOS drawn in the ring of each deep n-well (DECAP_W and DECAP_L
+# in layout/tile4x4.py), one for each pair of rows. Its body is the ring, so
+# LVS finds a ring that is not on VDD.
+DECAP = ("sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78")
+
 CELL_PORTS  = ["BL", "BLB", "WL", "WWL", "WWLB", "VDD", "VSS"]
 WELLS_PORTS = ["WL", "WWL", "WWLB", "VDD", "VSS"]
 
@@ -129,6 +134,14 @@ def continued(head, words, width=79):
     return lines
 
 
+def decap_lines(rows):
+    lines = []
+    for pair in range(rows // 2):
+        lines += [f"* deep n-well of rows {2 * pair} and {2 * pair + 1}",
+                  f"XDECAP_P{pair} VDD VSS VDD VDD {DECAP}"]
+    return lines
+
+
 def cell_nets(row, column):
     return {"BL": f"BL{column}", "BLB": f"BLB{column}", "WL": f"WL{row}",
             "WWL": f"WWL{row}", "WWLB": f"WWLB{row}", "VDD": "VDD", "VSS": "VSS"}
@@ -191,6 +204,7 @@ def array_lines():
             lines.append(f"XCELL_R{row}C{column} {cell} cell10t")
             lines.append(f"XWELLS_R{row}C{column} {wells} cell10t_wells")
         lines.append("")
+    lines += [RULE, "* Ring decoupling", RULE] + decap_lines(ROWS) + [""]
     lines += [RULE, "* Wire", RULE]
     for column in range(COLUMNS):
         for name in ("BL", "BLB"):
@@ -215,6 +229,7 @@ def tile_lines(ports, body):
         for column in range(TILE):
             lines += ["", f"* row {row}, column {column}"]
             lines += flatten(ports, body, row, column, {})
+    lines += [""] + decap_lines(TILE)
     lines += ["", ".ends tile4x4"]
     return lines
 

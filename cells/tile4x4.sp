@@ -200,4 +200,9 @@ XR3C3_MN6 BLB3 WL3 R3C3_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0
 XR3C3_MN7 R3C3_QMID R3C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C3_MN8 R3C3_QBMID R3C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
+* deep n-well of rows 0 and 1
+XDECAP_P0 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 2 and 3
+XDECAP_P1 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+
 .ends tile4x4

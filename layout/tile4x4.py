@@ -67,6 +67,10 @@ MIDDLE    = 12.565                          # n-well between the two WL p-wells
 WIDTH  = 3.10
 HEIGHT = MIDDLE + NWELL_WIDTH / 2
 
+# decoupling PMOS in each deep n-well's ring, body on the ring
+DECAP_W = 0.60
+DECAP_L = 0.50
+
 # Tile's ends past the outer columns
 WELL_END     = 0.5                      # p-wells and WWLB n-well
 LINE_END     = 1.75                     # WWLB, WWL and WL lines, past the VDD spine
@@ -296,6 +300,33 @@ def band(cell, layer, outer, inner):
                             layer=layer[0], datatype=layer[1]))
 
 
+def decap(cell, x, bottom, guard_x):
+    """PMOS in the ring's left side at x, S and D on VDD, gate on the guard
+    ring (VSS). Its body is the ring, so LVS sees the deep n-well's net.
+    Returns the height where the ring tap can start."""
+    left = x - 0.145
+    diff_bottom = bottom + 0.25
+    gate = diff_bottom + 0.285
+    diff_top = gate + DECAP_L + 0.285
+    box(cell, DIFF, left, diff_bottom, left + DECAP_W, diff_top)
+    box(cell, PSDM, left - 0.125, diff_bottom - 0.125, left + DECAP_W + 0.125, diff_top + 0.125)
+
+    # gate, out to a contact beside the diffusion and over to the guard ring
+    middle = gate + DECAP_L / 2
+    box(cell, POLY, x - 0.675, gate, left + DECAP_W + 0.13, gate + DECAP_L)
+    box(cell, POLY, x - 0.675, middle - 0.165, x - 0.345, middle + 0.165)
+    poly_contact(cell, x - 0.595, middle - 0.085)
+    box(cell, LI, -guard_x - 0.15, middle - 0.085, x - 0.345, middle + 0.085)
+
+    # source and drain under the ring tap's column, with their own via
+    via_y = diff_top + 0.3
+    box(cell, LICON, x - 0.085, diff_bottom + 0.06, x + 0.085, diff_bottom + 0.23)
+    box(cell, LICON, x - 0.085, diff_top - 0.23, x + 0.085, diff_top - 0.06)
+    box(cell, LI, x - 0.085, diff_bottom - 0.02, x + 0.085, via_y + 0.165)
+    via_stack(cell, x, via_y)
+    return via_y + 0.4
+
+
 def tile():
     cell = gdstk.Cell("tile4x4")
     unit = cell10t()
@@ -327,13 +358,15 @@ def tile():
             row_box(cell, NWELL, row, -WELL_END, SPLIT[0], right + WELL_END, SPLIT[1])
         row_box(cell, NWELL, 2 * pair, -WELL_END, MIDDLE, right + WELL_END, 2 * HEIGHT - MIDDLE)
 
-        # ring taps on both sides, up to the VDD spines
-        for x in (-ring_x, right + ring_x):
-            box(cell, TAP, x - 0.205, bottom - 0.2, x + 0.205, top + 0.2)
-            box(cell, NSDM, x - 0.33, bottom - 0.325, x + 0.33, top + 0.325)
-            first, last = fill(cell, x, bottom - 0.2, top + 0.2)
+        # ring taps on both sides, up to the VDD spines; the left one starts
+        # above the decoupling PMOS
+        start = decap(cell, -ring_x, bottom, guard_x)
+        for x, tap_bottom in ((-ring_x, start), (right + ring_x, bottom - 0.2)):
+            box(cell, TAP, x - 0.205, tap_bottom, x + 0.205, top + 0.2)
+            box(cell, NSDM, x - 0.33, tap_bottom - 0.125, x + 0.33, top + 0.325)
+            first, last = fill(cell, x, tap_bottom, top + 0.2)
             box(cell, LI, x - 0.085, first - 0.08, x + 0.085, last + 0.08)
-            for y in (bottom + 1.5, base + HEIGHT, top - 1.5):
+            for y in (max(bottom + 1.5, tap_bottom + 0.5), base + HEIGHT, top - 1.5):
                 via_stack(cell, x, y)
 
     # low threshold over every device
