@@ -39,7 +39,7 @@ build/seq.vvp: rtl/seq.sv
 
 array: build/gen/array16x16.sp
 
-build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp &: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
+build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wire.sp build/gen/tile4x4_wells.sp &: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
 	$(PYTHON) cells/gen_array.py --out build/gen
 
 STIMULI := macro power hold column tile
@@ -51,7 +51,7 @@ build/gen/stim_%.inc: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $* --out build/gen
 
 generated: array stimulus
-	cp build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp cells/
+	cp build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wire.sp build/gen/tile4x4_wells.sp cells/
 	cp build/gen/stim_* benches/
 
 # ------------------------------------------------------------------------------

@@ -158,7 +158,9 @@ XWELLS_R3C11 WL3 WWL3 WWLB3 VDD 0 cell10t_wells
 * ------------------------------------------------------------------------------
 * Columns 0 to 11 of these rows are a lumped load on each line: 14 fF (WL),
 * 17 fF (WWL) and 9 fF (WWLB) a cell, the charge that one cell and its wells
-* take over a 0 to VDD step at ss, 0 C. These rows stay idle throughout.
+* take over a 0 to VDD step at ss, 0 C, plus the coupling of the cell's inner
+* nodes to the line in cells/cell10t.sp (0.26, 0.62 and 0.31 fF). These rows
+* stay idle throughout.
 
 * row 4
 XCELL_R4C12 BL12 BLB12 WL4 WWL4 WWLB4 VDD 0 cell10t
@@ -169,9 +171,9 @@ XCELL_R4C14 BL14 BLB14 WL4 WWL4 WWLB4 VDD 0 cell10t
 XWELLS_R4C14 WL4 WWL4 WWLB4 VDD 0 cell10t_wells
 XCELL_R4C15 BL15 BLB15 WL4 WWL4 WWLB4 VDD 0 cell10t
 XWELLS_R4C15 WL4 WWL4 WWLB4 VDD 0 cell10t_wells
-CLOAD_WL4    WL4    0 168f
-CLOAD_WWL4   WWL4   0 204f
-CLOAD_WWLB4  WWLB4  0 108f
+CLOAD_WL4    WL4    0 171f
+CLOAD_WWL4   WWL4   0 211f
+CLOAD_WWLB4  WWLB4  0 112f
 
 * row 5
 XCELL_R5C12 BL12 BLB12 WL5 WWL5 WWLB5 VDD 0 cell10t
@@ -182,9 +184,9 @@ XCELL_R5C14 BL14 BLB14 WL5 WWL5 WWLB5 VDD 0 cell10t
 XWELLS_R5C14 WL5 WWL5 WWLB5 VDD 0 cell10t_wells
 XCELL_R5C15 BL15 BLB15 WL5 WWL5 WWLB5 VDD 0 cell10t
 XWELLS_R5C15 WL5 WWL5 WWLB5 VDD 0 cell10t_wells
-CLOAD_WL5    WL5    0 168f
-CLOAD_WWL5   WWL5   0 204f
-CLOAD_WWLB5  WWLB5  0 108f
+CLOAD_WL5    WL5    0 171f
+CLOAD_WWL5   WWL5   0 211f
+CLOAD_WWLB5  WWLB5  0 112f
 
 * row 6
 XCELL_R6C12 BL12 BLB12 WL6 WWL6 WWLB6 VDD 0 cell10t
@@ -195,9 +197,9 @@ XCELL_R6C14 BL14 BLB14 WL6 WWL6 WWLB6 VDD 0 cell10t
 XWELLS_R6C14 WL6 WWL6 WWLB6 VDD 0 cell10t_wells
 XCELL_R6C15 BL15 BLB15 WL6 WWL6 WWLB6 VDD 0 cell10t
 XWELLS_R6C15 WL6 WWL6 WWLB6 VDD 0 cell10t_wells
-CLOAD_WL6    WL6    0 168f
-CLOAD_WWL6   WWL6   0 204f
-CLOAD_WWLB6  WWLB6  0 108f
+CLOAD_WL6    WL6    0 171f
+CLOAD_WWL6   WWL6   0 211f
+CLOAD_WWLB6  WWLB6  0 112f
 
 * row 7
 XCELL_R7C12 BL12 BLB12 WL7 WWL7 WWLB7 VDD 0 cell10t
@@ -208,9 +210,9 @@ XCELL_R7C14 BL14 BLB14 WL7 WWL7 WWLB7 VDD 0 cell10t
 XWELLS_R7C14 WL7 WWL7 WWLB7 VDD 0 cell10t_wells
 XCELL_R7C15 BL15 BLB15 WL7 WWL7 WWLB7 VDD 0 cell10t
 XWELLS_R7C15 WL7 WWL7 WWLB7 VDD 0 cell10t_wells
-CLOAD_WL7    WL7    0 168f
-CLOAD_WWL7   WWL7   0 204f
-CLOAD_WWLB7  WWLB7  0 108f
+CLOAD_WL7    WL7    0 171f
+CLOAD_WWL7   WWL7   0 211f
+CLOAD_WWLB7  WWLB7  0 112f
 
 * row 8
 XCELL_R8C12 BL12 BLB12 WL8 WWL8 WWLB8 VDD 0 cell10t
@@ -221,9 +223,9 @@ XCELL_R8C14 BL14 BLB14 WL8 WWL8 WWLB8 VDD 0 cell10t
 XWELLS_R8C14 WL8 WWL8 WWLB8 VDD 0 cell10t_wells
 XCELL_R8C15 BL15 BLB15 WL8 WWL8 WWLB8 VDD 0 cell10t
 XWELLS_R8C15 WL8 WWL8 WWLB8 VDD 0 cell10t_wells
-CLOAD_WL8    WL8    0 168f
-CLOAD_WWL8   WWL8   0 204f
-CLOAD_WWLB8  WWLB8  0 108f
+CLOAD_WL8    WL8    0 171f
+CLOAD_WWL8   WWL8   0 211f
+CLOAD_WWLB8  WWLB8  0 112f
 
 * row 9
 XCELL_R9C12 BL12 BLB12 WL9 WWL9 WWLB9 VDD 0 cell10t
@@ -234,9 +236,9 @@ XCELL_R9C14 BL14 BLB14 WL9 WWL9 WWLB9 VDD 0 cell10t
 XWELLS_R9C14 WL9 WWL9 WWLB9 VDD 0 cell10t_wells
 XCELL_R9C15 BL15 BLB15 WL9 WWL9 WWLB9 VDD 0 cell10t
 XWELLS_R9C15 WL9 WWL9 WWLB9 VDD 0 cell10t_wells
-CLOAD_WL9    WL9    0 168f
-CLOAD_WWL9   WWL9   0 204f
-CLOAD_WWLB9  WWLB9  0 108f
+CLOAD_WL9    WL9    0 171f
+CLOAD_WWL9   WWL9   0 211f
+CLOAD_WWLB9  WWLB9  0 112f
 
 * row 10
 XCELL_R10C12 BL12 BLB12 WL10 WWL10 WWLB10 VDD 0 cell10t
@@ -247,9 +249,9 @@ XCELL_R10C14 BL14 BLB14 WL10 WWL10 WWLB10 VDD 0 cell10t
 XWELLS_R10C14 WL10 WWL10 WWLB10 VDD 0 cell10t_wells
 XCELL_R10C15 BL15 BLB15 WL10 WWL10 WWLB10 VDD 0 cell10t
 XWELLS_R10C15 WL10 WWL10 WWLB10 VDD 0 cell10t_wells
-CLOAD_WL10   WL10   0 168f
-CLOAD_WWL10  WWL10  0 204f
-CLOAD_WWLB10 WWLB10 0 108f
+CLOAD_WL10   WL10   0 171f
+CLOAD_WWL10  WWL10  0 211f
+CLOAD_WWLB10 WWLB10 0 112f
 
 * row 11
 XCELL_R11C12 BL12 BLB12 WL11 WWL11 WWLB11 VDD 0 cell10t
@@ -260,9 +262,9 @@ XCELL_R11C14 BL14 BLB14 WL11 WWL11 WWLB11 VDD 0 cell10t
 XWELLS_R11C14 WL11 WWL11 WWLB11 VDD 0 cell10t_wells
 XCELL_R11C15 BL15 BLB15 WL11 WWL11 WWLB11 VDD 0 cell10t
 XWELLS_R11C15 WL11 WWL11 WWLB11 VDD 0 cell10t_wells
-CLOAD_WL11   WL11   0 168f
-CLOAD_WWL11  WWL11  0 204f
-CLOAD_WWLB11 WWLB11 0 108f
+CLOAD_WL11   WL11   0 171f
+CLOAD_WWL11  WWL11  0 211f
+CLOAD_WWLB11 WWLB11 0 112f
 
 * row 12
 XCELL_R12C12 BL12 BLB12 WL12 WWL12 WWLB12 VDD 0 cell10t
@@ -273,9 +275,9 @@ XCELL_R12C14 BL14 BLB14 WL12 WWL12 WWLB12 VDD 0 cell10t
 XWELLS_R12C14 WL12 WWL12 WWLB12 VDD 0 cell10t_wells
 XCELL_R12C15 BL15 BLB15 WL12 WWL12 WWLB12 VDD 0 cell10t
 XWELLS_R12C15 WL12 WWL12 WWLB12 VDD 0 cell10t_wells
-CLOAD_WL12   WL12   0 168f
-CLOAD_WWL12  WWL12  0 204f
-CLOAD_WWLB12 WWLB12 0 108f
+CLOAD_WL12   WL12   0 171f
+CLOAD_WWL12  WWL12  0 211f
+CLOAD_WWLB12 WWLB12 0 112f
 
 * row 13
 XCELL_R13C12 BL12 BLB12 WL13 WWL13 WWLB13 VDD 0 cell10t
@@ -286,9 +288,9 @@ XCELL_R13C14 BL14 BLB14 WL13 WWL13 WWLB13 VDD 0 cell10t
 XWELLS_R13C14 WL13 WWL13 WWLB13 VDD 0 cell10t_wells
 XCELL_R13C15 BL15 BLB15 WL13 WWL13 WWLB13 VDD 0 cell10t
 XWELLS_R13C15 WL13 WWL13 WWLB13 VDD 0 cell10t_wells
-CLOAD_WL13   WL13   0 168f
-CLOAD_WWL13  WWL13  0 204f
-CLOAD_WWLB13 WWLB13 0 108f
+CLOAD_WL13   WL13   0 171f
+CLOAD_WWL13  WWL13  0 211f
+CLOAD_WWLB13 WWLB13 0 112f
 
 * row 14
 XCELL_R14C12 BL12 BLB12 WL14 WWL14 WWLB14 VDD 0 cell10t
@@ -299,9 +301,9 @@ XCELL_R14C14 BL14 BLB14 WL14 WWL14 WWLB14 VDD 0 cell10t
 XWELLS_R14C14 WL14 WWL14 WWLB14 VDD 0 cell10t_wells
 XCELL_R14C15 BL15 BLB15 WL14 WWL14 WWLB14 VDD 0 cell10t
 XWELLS_R14C15 WL14 WWL14 WWLB14 VDD 0 cell10t_wells
-CLOAD_WL14   WL14   0 168f
-CLOAD_WWL14  WWL14  0 204f
-CLOAD_WWLB14 WWLB14 0 108f
+CLOAD_WL14   WL14   0 171f
+CLOAD_WWL14  WWL14  0 211f
+CLOAD_WWLB14 WWLB14 0 112f
 
 * row 15
 XCELL_R15C12 BL12 BLB12 WL15 WWL15 WWLB15 VDD 0 cell10t
@@ -312,99 +314,100 @@ XCELL_R15C14 BL14 BLB14 WL15 WWL15 WWLB15 VDD 0 cell10t
 XWELLS_R15C14 WL15 WWL15 WWLB15 VDD 0 cell10t_wells
 XCELL_R15C15 BL15 BLB15 WL15 WWL15 WWLB15 VDD 0 cell10t
 XWELLS_R15C15 WL15 WWL15 WWLB15 VDD 0 cell10t_wells
-CLOAD_WL15   WL15   0 168f
-CLOAD_WWL15  WWL15  0 204f
-CLOAD_WWLB15 WWLB15 0 108f
+CLOAD_WL15   WL15   0 171f
+CLOAD_WWL15  WWL15  0 211f
+CLOAD_WWLB15 WWLB15 0 112f
 
 * ------------------------------------------------------------------------------
 * Wire
 * ------------------------------------------------------------------------------
-* Each line's wire per cell of the extracted tile (BL and BLB 1.80 fF, WL 1.06,
-* WWL 1.09, WWLB 0.73), for the cells that are not in the tile, whose wire
-* comes with its extraction. The control lines take the WL figure per column.
-CW_WL0     WL0     0 12.7f
-CW_WWL0    WWL0    0 13.1f
-CW_WWLB0   WWLB0   0 8.8f
-CW_WL1     WL1     0 12.7f
-CW_WWL1    WWL1    0 13.1f
-CW_WWLB1   WWLB1   0 8.8f
-CW_WL2     WL2     0 12.7f
-CW_WWL2    WWL2    0 13.1f
-CW_WWLB2   WWLB2   0 8.8f
-CW_WL3     WL3     0 12.7f
-CW_WWL3    WWL3    0 13.1f
-CW_WWLB3   WWLB3   0 8.8f
-CW_WL4     WL4     0 17.0f
-CW_WWL4    WWL4    0 17.4f
-CW_WWLB4   WWLB4   0 11.7f
-CW_WL5     WL5     0 17.0f
-CW_WWL5    WWL5    0 17.4f
-CW_WWLB5   WWLB5   0 11.7f
-CW_WL6     WL6     0 17.0f
-CW_WWL6    WWL6    0 17.4f
-CW_WWLB6   WWLB6   0 11.7f
-CW_WL7     WL7     0 17.0f
-CW_WWL7    WWL7    0 17.4f
-CW_WWLB7   WWLB7   0 11.7f
-CW_WL8     WL8     0 17.0f
-CW_WWL8    WWL8    0 17.4f
-CW_WWLB8   WWLB8   0 11.7f
-CW_WL9     WL9     0 17.0f
-CW_WWL9    WWL9    0 17.4f
-CW_WWLB9   WWLB9   0 11.7f
-CW_WL10    WL10    0 17.0f
-CW_WWL10   WWL10   0 17.4f
-CW_WWLB10  WWLB10  0 11.7f
-CW_WL11    WL11    0 17.0f
-CW_WWL11   WWL11   0 17.4f
-CW_WWLB11  WWLB11  0 11.7f
-CW_WL12    WL12    0 17.0f
-CW_WWL12   WWL12   0 17.4f
-CW_WWLB12  WWLB12  0 11.7f
-CW_WL13    WL13    0 17.0f
-CW_WWL13   WWL13   0 17.4f
-CW_WWLB13  WWLB13  0 11.7f
-CW_WL14    WL14    0 17.0f
-CW_WWL14   WWL14   0 17.4f
-CW_WWLB14  WWLB14  0 11.7f
-CW_WL15    WL15    0 17.0f
-CW_WWL15   WWL15   0 17.4f
-CW_WWLB15  WWLB15  0 11.7f
-CW_BL0     BL0     0 28.8f
-CW_BLB0    BLB0    0 28.8f
-CW_BL1     BL1     0 28.8f
-CW_BLB1    BLB1    0 28.8f
-CW_BL2     BL2     0 28.8f
-CW_BLB2    BLB2    0 28.8f
-CW_BL3     BL3     0 28.8f
-CW_BLB3    BLB3    0 28.8f
-CW_BL4     BL4     0 28.8f
-CW_BLB4    BLB4    0 28.8f
-CW_BL5     BL5     0 28.8f
-CW_BLB5    BLB5    0 28.8f
-CW_BL6     BL6     0 28.8f
-CW_BLB6    BLB6    0 28.8f
-CW_BL7     BL7     0 28.8f
-CW_BLB7    BLB7    0 28.8f
-CW_BL8     BL8     0 28.8f
-CW_BLB8    BLB8    0 28.8f
-CW_BL9     BL9     0 28.8f
-CW_BLB9    BLB9    0 28.8f
-CW_BL10    BL10    0 28.8f
-CW_BLB10   BLB10   0 28.8f
-CW_BL11    BL11    0 28.8f
-CW_BLB11   BLB11   0 28.8f
-CW_BL12    BL12    0 21.6f
-CW_BLB12   BLB12   0 21.6f
-CW_BL13    BL13    0 21.6f
-CW_BLB13   BLB13   0 21.6f
-CW_BL14    BL14    0 21.6f
-CW_BLB14   BLB14   0 21.6f
-CW_BL15    BL15    0 21.6f
-CW_BLB15   BLB15   0 21.6f
-CW_PRE_B   PRE_B   0 17.0f
-CW_WDEN    WDEN    0 17.0f
-CW_SAE     SAE     0 17.0f
+* Each line's wire per cell as in cells/gen_array.py (BL and BLB 1.47 fF, WL
+* 0.80, WWL 0.47, WWLB 0.43), for the cells that are not in the tile, whose
+* wire comes with its extraction. The control lines take the WL figure per
+* column.
+CW_WL0     WL0     0 9.6f
+CW_WWL0    WWL0    0 5.6f
+CW_WWLB0   WWLB0   0 5.2f
+CW_WL1     WL1     0 9.6f
+CW_WWL1    WWL1    0 5.6f
+CW_WWLB1   WWLB1   0 5.2f
+CW_WL2     WL2     0 9.6f
+CW_WWL2    WWL2    0 5.6f
+CW_WWLB2   WWLB2   0 5.2f
+CW_WL3     WL3     0 9.6f
+CW_WWL3    WWL3    0 5.6f
+CW_WWLB3   WWLB3   0 5.2f
+CW_WL4     WL4     0 12.8f
+CW_WWL4    WWL4    0 7.5f
+CW_WWLB4   WWLB4   0 6.9f
+CW_WL5     WL5     0 12.8f
+CW_WWL5    WWL5    0 7.5f
+CW_WWLB5   WWLB5   0 6.9f
+CW_WL6     WL6     0 12.8f
+CW_WWL6    WWL6    0 7.5f
+CW_WWLB6   WWLB6   0 6.9f
+CW_WL7     WL7     0 12.8f
+CW_WWL7    WWL7    0 7.5f
+CW_WWLB7   WWLB7   0 6.9f
+CW_WL8     WL8     0 12.8f
+CW_WWL8    WWL8    0 7.5f
+CW_WWLB8   WWLB8   0 6.9f
+CW_WL9     WL9     0 12.8f
+CW_WWL9    WWL9    0 7.5f
+CW_WWLB9   WWLB9   0 6.9f
+CW_WL10    WL10    0 12.8f
+CW_WWL10   WWL10   0 7.5f
+CW_WWLB10  WWLB10  0 6.9f
+CW_WL11    WL11    0 12.8f
+CW_WWL11   WWL11   0 7.5f
+CW_WWLB11  WWLB11  0 6.9f
+CW_WL12    WL12    0 12.8f
+CW_WWL12   WWL12   0 7.5f
+CW_WWLB12  WWLB12  0 6.9f
+CW_WL13    WL13    0 12.8f
+CW_WWL13   WWL13   0 7.5f
+CW_WWLB13  WWLB13  0 6.9f
+CW_WL14    WL14    0 12.8f
+CW_WWL14   WWL14   0 7.5f
+CW_WWLB14  WWLB14  0 6.9f
+CW_WL15    WL15    0 12.8f
+CW_WWL15   WWL15   0 7.5f
+CW_WWLB15  WWLB15  0 6.9f
+CW_BL0     BL0     0 23.5f
+CW_BLB0    BLB0    0 23.5f
+CW_BL1     BL1     0 23.5f
+CW_BLB1    BLB1    0 23.5f
+CW_BL2     BL2     0 23.5f
+CW_BLB2    BLB2    0 23.5f
+CW_BL3     BL3     0 23.5f
+CW_BLB3    BLB3    0 23.5f
+CW_BL4     BL4     0 23.5f
+CW_BLB4    BLB4    0 23.5f
+CW_BL5     BL5     0 23.5f
+CW_BLB5    BLB5    0 23.5f
+CW_BL6     BL6     0 23.5f
+CW_BLB6    BLB6    0 23.5f
+CW_BL7     BL7     0 23.5f
+CW_BLB7    BLB7    0 23.5f
+CW_BL8     BL8     0 23.5f
+CW_BLB8    BLB8    0 23.5f
+CW_BL9     BL9     0 23.5f
+CW_BLB9    BLB9    0 23.5f
+CW_BL10    BL10    0 23.5f
+CW_BLB10   BLB10   0 23.5f
+CW_BL11    BL11    0 23.5f
+CW_BLB11   BLB11   0 23.5f
+CW_BL12    BL12    0 17.6f
+CW_BLB12   BLB12   0 17.6f
+CW_BL13    BL13    0 17.6f
+CW_BLB13   BLB13   0 17.6f
+CW_BL14    BL14    0 17.6f
+CW_BLB14   BLB14   0 17.6f
+CW_BL15    BL15    0 17.6f
+CW_BLB15   BLB15   0 17.6f
+CW_PRE_B   PRE_B   0 12.8f
+CW_WDEN    WDEN    0 12.8f
+CW_SAE     SAE     0 12.8f
 
 * ------------------------------------------------------------------------------
 * Columns

@@ -3,9 +3,9 @@
 * tile.sp    checkerboard through the drawn tile and its columns
 * ------------------------------------------------------------------------------
 * The tile's four rows are driven by the full row decoder and its four columns
-* by their own precharge, write driver and sense amplifier. The other twelve
-* cells of each row and the other twelve rows of each column are lumped loads,
-* so that the word lines and bitlines see the macro's capacitance.
+* by their own precharge, write driver and sense amplifier. The rest of the
+* array is lumped loads on every row line and bitline, so that the word lines
+* and bitlines see the macro's capacitance.
 
 .include seq_harness.inc
 .include stim_tile.inc
@@ -57,30 +57,70 @@ XTILE_WELLS WL0 WL1 WL2 WL3 WWL0 WWL1 WWL2 WWL3 WWLB0 WWLB1 WWLB2 WWLB3 VDD 0
 * ------------------------------------------------------------------------------
 * Rest of the array as load
 * ------------------------------------------------------------------------------
-* Twelve more cells on each row line: 14 fF (WL), 17 fF (WWL) and 9 fF (WWLB)
-* a cell, the charge that one cell and its wells take over a 0 to VDD step at
-* ss, 0 C, and 0.75 fF of wire a cell. Twelve more rows on each bitline:
-* 0.9 fF of access-device junction and 2.0 fF of wire a cell.
-CLOAD_WL0    WL0    0 177f
-CLOAD_WL1    WL1    0 177f
-CLOAD_WL2    WL2    0 177f
-CLOAD_WL3    WL3    0 177f
-CLOAD_WWL0   WWL0   0 213f
-CLOAD_WWL1   WWL1   0 213f
-CLOAD_WWL2   WWL2   0 213f
-CLOAD_WWL3   WWL3   0 213f
+* Each cell outside the tile is a lumped load on its row lines: 14 fF (WL),
+* 17 fF (WWL) and 9 fF (WWLB), the charge that one cell and its wells take
+* over a 0 to VDD step at ss, 0 C, plus the coupling of its inner nodes to
+* the line in cells/cell10t.sp (0.26, 0.62 and 0.31 fF) and the line's wire
+* as in cells/gen_array.py (0.80, 0.47 and 0.43 fF). Rows 0 to 3 carry
+* twelve such cells and rows 4 to 15 all sixteen. Twelve more rows on each
+* bitline: 0.9 fF of access-device junction, 0.31 fF of coupling to the
+* inner nodes and 1.47 fF of wire a cell.
+CLOAD_WL0    WL0    0 181f
+CLOAD_WWL0   WWL0   0 217f
 CLOAD_WWLB0  WWLB0  0 117f
+CLOAD_WL1    WL1    0 181f
+CLOAD_WWL1   WWL1   0 217f
 CLOAD_WWLB1  WWLB1  0 117f
+CLOAD_WL2    WL2    0 181f
+CLOAD_WWL2   WWL2   0 217f
 CLOAD_WWLB2  WWLB2  0 117f
+CLOAD_WL3    WL3    0 181f
+CLOAD_WWL3   WWL3   0 217f
 CLOAD_WWLB3  WWLB3  0 117f
-CLOAD_BL0    BL0    0 35f
-CLOAD_BL1    BL1    0 35f
-CLOAD_BL2    BL2    0 35f
-CLOAD_BL3    BL3    0 35f
-CLOAD_BLB0   BLB0   0 35f
-CLOAD_BLB1   BLB1   0 35f
-CLOAD_BLB2   BLB2   0 35f
-CLOAD_BLB3   BLB3   0 35f
+CLOAD_WL4    WL4    0 241f
+CLOAD_WWL4   WWL4   0 289f
+CLOAD_WWLB4  WWLB4  0 156f
+CLOAD_WL5    WL5    0 241f
+CLOAD_WWL5   WWL5   0 289f
+CLOAD_WWLB5  WWLB5  0 156f
+CLOAD_WL6    WL6    0 241f
+CLOAD_WWL6   WWL6   0 289f
+CLOAD_WWLB6  WWLB6  0 156f
+CLOAD_WL7    WL7    0 241f
+CLOAD_WWL7   WWL7   0 289f
+CLOAD_WWLB7  WWLB7  0 156f
+CLOAD_WL8    WL8    0 241f
+CLOAD_WWL8   WWL8   0 289f
+CLOAD_WWLB8  WWLB8  0 156f
+CLOAD_WL9    WL9    0 241f
+CLOAD_WWL9   WWL9   0 289f
+CLOAD_WWLB9  WWLB9  0 156f
+CLOAD_WL10   WL10   0 241f
+CLOAD_WWL10  WWL10  0 289f
+CLOAD_WWLB10 WWLB10 0 156f
+CLOAD_WL11   WL11   0 241f
+CLOAD_WWL11  WWL11  0 289f
+CLOAD_WWLB11 WWLB11 0 156f
+CLOAD_WL12   WL12   0 241f
+CLOAD_WWL12  WWL12  0 289f
+CLOAD_WWLB12 WWLB12 0 156f
+CLOAD_WL13   WL13   0 241f
+CLOAD_WWL13  WWL13  0 289f
+CLOAD_WWLB13 WWLB13 0 156f
+CLOAD_WL14   WL14   0 241f
+CLOAD_WWL14  WWL14  0 289f
+CLOAD_WWLB14 WWLB14 0 156f
+CLOAD_WL15   WL15   0 241f
+CLOAD_WWL15  WWL15  0 289f
+CLOAD_WWLB15 WWLB15 0 156f
+CLOAD_BL0    BL0    0 32f
+CLOAD_BL1    BL1    0 32f
+CLOAD_BL2    BL2    0 32f
+CLOAD_BL3    BL3    0 32f
+CLOAD_BLB0   BLB0   0 32f
+CLOAD_BLB1   BLB1   0 32f
+CLOAD_BLB2   BLB2   0 32f
+CLOAD_BLB3   BLB3   0 32f
 
 * ------------------------------------------------------------------------------
 * Columns

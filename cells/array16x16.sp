@@ -4,7 +4,7 @@
 * Typed out by cells/gen_array.py; regenerate it, never edit it.
 * Wire: cell pitch 3.1 um along the word lines and 12.985 um along
 * the bitlines, with each line's wire per cell from the extracted tile:
-* BL 1.8 fF, BLB 1.8 fF, WL 1.06 fF, WWL 1.09 fF, WWLB 0.73 fF.
+* BL 1.47 fF, BLB 1.47 fF, WL 0.8 fF, WWL 0.47 fF, WWLB 0.43 fF.
 
 .subckt array16x16 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13
 + BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12
@@ -567,85 +567,85 @@ XDECAP_P7 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.17
 * ------------------------------------------------------------------------------
 * Wire
 * ------------------------------------------------------------------------------
-CBL0 BL0 VSS 28.8f
-CBLB0 BLB0 VSS 28.8f
-CBL1 BL1 VSS 28.8f
-CBLB1 BLB1 VSS 28.8f
-CBL2 BL2 VSS 28.8f
-CBLB2 BLB2 VSS 28.8f
-CBL3 BL3 VSS 28.8f
-CBLB3 BLB3 VSS 28.8f
-CBL4 BL4 VSS 28.8f
-CBLB4 BLB4 VSS 28.8f
-CBL5 BL5 VSS 28.8f
-CBLB5 BLB5 VSS 28.8f
-CBL6 BL6 VSS 28.8f
-CBLB6 BLB6 VSS 28.8f
-CBL7 BL7 VSS 28.8f
-CBLB7 BLB7 VSS 28.8f
-CBL8 BL8 VSS 28.8f
-CBLB8 BLB8 VSS 28.8f
-CBL9 BL9 VSS 28.8f
-CBLB9 BLB9 VSS 28.8f
-CBL10 BL10 VSS 28.8f
-CBLB10 BLB10 VSS 28.8f
-CBL11 BL11 VSS 28.8f
-CBLB11 BLB11 VSS 28.8f
-CBL12 BL12 VSS 28.8f
-CBLB12 BLB12 VSS 28.8f
-CBL13 BL13 VSS 28.8f
-CBLB13 BLB13 VSS 28.8f
-CBL14 BL14 VSS 28.8f
-CBLB14 BLB14 VSS 28.8f
-CBL15 BL15 VSS 28.8f
-CBLB15 BLB15 VSS 28.8f
-CWL0 WL0 VSS 17.0f
-CWWL0 WWL0 VSS 17.4f
-CWWLB0 WWLB0 VSS 11.7f
-CWL1 WL1 VSS 17.0f
-CWWL1 WWL1 VSS 17.4f
-CWWLB1 WWLB1 VSS 11.7f
-CWL2 WL2 VSS 17.0f
-CWWL2 WWL2 VSS 17.4f
-CWWLB2 WWLB2 VSS 11.7f
-CWL3 WL3 VSS 17.0f
-CWWL3 WWL3 VSS 17.4f
-CWWLB3 WWLB3 VSS 11.7f
-CWL4 WL4 VSS 17.0f
-CWWL4 WWL4 VSS 17.4f
-CWWLB4 WWLB4 VSS 11.7f
-CWL5 WL5 VSS 17.0f
-CWWL5 WWL5 VSS 17.4f
-CWWLB5 WWLB5 VSS 11.7f
-CWL6 WL6 VSS 17.0f
-CWWL6 WWL6 VSS 17.4f
-CWWLB6 WWLB6 VSS 11.7f
-CWL7 WL7 VSS 17.0f
-CWWL7 WWL7 VSS 17.4f
-CWWLB7 WWLB7 VSS 11.7f
-CWL8 WL8 VSS 17.0f
-CWWL8 WWL8 VSS 17.4f
-CWWLB8 WWLB8 VSS 11.7f
-CWL9 WL9 VSS 17.0f
-CWWL9 WWL9 VSS 17.4f
-CWWLB9 WWLB9 VSS 11.7f
-CWL10 WL10 VSS 17.0f
-CWWL10 WWL10 VSS 17.4f
-CWWLB10 WWLB10 VSS 11.7f
-CWL11 WL11 VSS 17.0f
-CWWL11 WWL11 VSS 17.4f
-CWWLB11 WWLB11 VSS 11.7f
-CWL12 WL12 VSS 17.0f
-CWWL12 WWL12 VSS 17.4f
-CWWLB12 WWLB12 VSS 11.7f
-CWL13 WL13 VSS 17.0f
-CWWL13 WWL13 VSS 17.4f
-CWWLB13 WWLB13 VSS 11.7f
-CWL14 WL14 VSS 17.0f
-CWWL14 WWL14 VSS 17.4f
-CWWLB14 WWLB14 VSS 11.7f
-CWL15 WL15 VSS 17.0f
-CWWL15 WWL15 VSS 17.4f
-CWWLB15 WWLB15 VSS 11.7f
+CBL0 BL0 VSS 23.5f
+CBLB0 BLB0 VSS 23.5f
+CBL1 BL1 VSS 23.5f
+CBLB1 BLB1 VSS 23.5f
+CBL2 BL2 VSS 23.5f
+CBLB2 BLB2 VSS 23.5f
+CBL3 BL3 VSS 23.5f
+CBLB3 BLB3 VSS 23.5f
+CBL4 BL4 VSS 23.5f
+CBLB4 BLB4 VSS 23.5f
+CBL5 BL5 VSS 23.5f
+CBLB5 BLB5 VSS 23.5f
+CBL6 BL6 VSS 23.5f
+CBLB6 BLB6 VSS 23.5f
+CBL7 BL7 VSS 23.5f
+CBLB7 BLB7 VSS 23.5f
+CBL8 BL8 VSS 23.5f
+CBLB8 BLB8 VSS 23.5f
+CBL9 BL9 VSS 23.5f
+CBLB9 BLB9 VSS 23.5f
+CBL10 BL10 VSS 23.5f
+CBLB10 BLB10 VSS 23.5f
+CBL11 BL11 VSS 23.5f
+CBLB11 BLB11 VSS 23.5f
+CBL12 BL12 VSS 23.5f
+CBLB12 BLB12 VSS 23.5f
+CBL13 BL13 VSS 23.5f
+CBLB13 BLB13 VSS 23.5f
+CBL14 BL14 VSS 23.5f
+CBLB14 BLB14 VSS 23.5f
+CBL15 BL15 VSS 23.5f
+CBLB15 BLB15 VSS 23.5f
+CWL0 WL0 VSS 12.8f
+CWWL0 WWL0 VSS 7.5f
+CWWLB0 WWLB0 VSS 6.9f
+CWL1 WL1 VSS 12.8f
+CWWL1 WWL1 VSS 7.5f
+CWWLB1 WWLB1 VSS 6.9f
+CWL2 WL2 VSS 12.8f
+CWWL2 WWL2 VSS 7.5f
+CWWLB2 WWLB2 VSS 6.9f
+CWL3 WL3 VSS 12.8f
+CWWL3 WWL3 VSS 7.5f
+CWWLB3 WWLB3 VSS 6.9f
+CWL4 WL4 VSS 12.8f
+CWWL4 WWL4 VSS 7.5f
+CWWLB4 WWLB4 VSS 6.9f
+CWL5 WL5 VSS 12.8f
+CWWL5 WWL5 VSS 7.5f
+CWWLB5 WWLB5 VSS 6.9f
+CWL6 WL6 VSS 12.8f
+CWWL6 WWL6 VSS 7.5f
+CWWLB6 WWLB6 VSS 6.9f
+CWL7 WL7 VSS 12.8f
+CWWL7 WWL7 VSS 7.5f
+CWWLB7 WWLB7 VSS 6.9f
+CWL8 WL8 VSS 12.8f
+CWWL8 WWL8 VSS 7.5f
+CWWLB8 WWLB8 VSS 6.9f
+CWL9 WL9 VSS 12.8f
+CWWL9 WWL9 VSS 7.5f
+CWWLB9 WWLB9 VSS 6.9f
+CWL10 WL10 VSS 12.8f
+CWWL10 WWL10 VSS 7.5f
+CWWLB10 WWLB10 VSS 6.9f
+CWL11 WL11 VSS 12.8f
+CWWL11 WWL11 VSS 7.5f
+CWWLB11 WWLB11 VSS 6.9f
+CWL12 WL12 VSS 12.8f
+CWWL12 WWL12 VSS 7.5f
+CWWLB12 WWLB12 VSS 6.9f
+CWL13 WL13 VSS 12.8f
+CWWL13 WWL13 VSS 7.5f
+CWWLB13 WWLB13 VSS 6.9f
+CWL14 WL14 VSS 12.8f
+CWWL14 WWL14 VSS 7.5f
+CWWLB14 WWLB14 VSS 6.9f
+CWL15 WL15 VSS 12.8f
+CWWL15 WWL15 VSS 7.5f
+CWWLB15 WWLB15 VSS 6.9f
 
 .ends array16x16

@@ -54,4 +54,40 @@ XMN6 BLB   WL  QBMID WL  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=
 XMN7 QMID  QB  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMN8 QBMID Q   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
+* ------------------------------------------------------------------------------
+* Wire of the inner nodes
+* ------------------------------------------------------------------------------
+* Per cell, from the extracted 4 x 4 tile (Magic, mean over the 16 cells).
+* Coupling to a neighbouring cell's nodes is put on VSS. The lines' own wire
+* is in the array's wire estimate, and the LVS view of the tile leaves these
+* out.
+CW_Q_VSS        Q      VSS    1.20f
+CW_QB_VSS       QB     VSS    1.16f
+CW_Q_QB         Q      QB     0.43f
+CW_Q_VDD        Q      VDD    0.25f
+CW_QB_VDD       QB     VDD    0.25f
+CW_Q_WWL        Q      WWL    0.15f
+CW_QB_WWL       QB     WWL    0.15f
+CW_Q_WWLB       Q      WWLB   0.14f
+CW_QB_WWLB      QB     WWLB   0.17f
+CW_Q_BL         Q      BL     0.08f
+CW_QB_BLB       QB     BLB    0.08f
+CW_Q_BLB        Q      BLB    0.06f
+CW_QB_BL        QB     BL     0.06f
+CW_Q_QMID       Q      QMID   0.36f
+CW_QB_QBMID     QB     QBMID  0.36f
+CW_Q_QBMID      Q      QBMID  0.06f
+CW_QB_QMID      QB     QMID   0.06f
+CW_QMID_QBMID   QMID   QBMID  0.33f
+CW_QMID_BL      QMID   BL     0.17f
+CW_QBMID_BLB    QBMID  BLB    0.17f
+CW_QMID_WWL     QMID   WWL    0.16f
+CW_QBMID_WWL    QBMID  WWL    0.16f
+CW_QMID_WL      QMID   WL     0.13f
+CW_QBMID_WL     QBMID  WL     0.13f
+CW_QMID_VSS     QMID   VSS    0.16f
+CW_QBMID_VSS    QBMID  VSS    0.16f
+CW_QMID_VDD     QMID   VDD    0.08f
+CW_QBMID_VDD    QBMID  VDD    0.08f
+
 .ends cell10t

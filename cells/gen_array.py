@@ -19,19 +19,27 @@ TILE    = 4
 # Wire estimate
 # ------------------------------------------------------------------------------
 # The drawn cell (layout/tile4x4.py) is 3.10 um along the word lines and
-# 12.985 um along the bitlines. The wire capacitance of each line is the
-# extracted tile's, per cell, less the well area capacitance that the wells
-# view carries: 4 x 8 and 8 x 4 tiles less the 4 x 4 one, so the tile's ends
-# cancel. The metal resistance (under 150 ohm end to end) is left out.
+# 12.985 um along the bitlines. The wire capacitance of each line per cell is
+# Magic's, from 8 x 4 and 4 x 8 tiles less the 4 x 4 one, so that the tile's
+# ends cancel: BL 1.78 fF, WL 1.94, WWL 1.97 and WWLB 1.05 as extracted. Less
+# the coupling to the cell's inner nodes, which cell10t carries (BL 0.31 fF,
+# WL 0.26, WWL 0.62, WWLB 0.31), and less Magic's well area capacitance at
+# 120 aF/um2 (below), which the wells view carries at the kit's figure, that
+# leaves the values here. The metal resistance (under 150 ohm end to end) is
+# left out.
 
 PITCH_ROW_UM    = 3.10
 PITCH_COLUMN_UM = 12.985
-WIRE_FF_PER_CELL = {"BL": 1.80, "BLB": 1.80, "WL": 1.06, "WWL": 1.09, "WWLB": 0.73}
+WIRE_FF_PER_CELL = {"BL": 1.47, "BLB": 1.47, "WL": 0.80, "WWL": 0.47, "WWLB": 0.43}
 
-# The extracted tile carries its wells' area capacitance, so its wells view
-# takes the cards without it.
-SIDES_CARDS = {"patchwell_pw2dn": "patchwell_pw2dn_sides", "patchwell_ps2dn": "patchwell_ps2dn_sides",
-               "patchwell_pd2nw": "patchwell_pd2nw_sides"}
+# Magic's area capacitance of a cell's wells: WL and WWL p-wells 7.32 um2 each
+# to the deep n-well, WWLB n-well 2.60 um2 to the substrate
+MAGIC_WELL_FF_PER_CELL = {"WL": 0.88, "WWL": 0.88, "WWLB": 0.31}
+
+# Magic loads the drawn tile's wells with an area capacitance of its own, so
+# the tile's wells view takes the cards less it (cells/junction_models.py).
+TILE_CARDS = {"patchwell_pw2dn": "patchwell_pw2dn_tile", "patchwell_ps2dn": "patchwell_ps2dn_tile",
+              "patchwell_pd2nw": "patchwell_pd2nw_tile"}
 
 # Decoupling PMOS drawn in the ring of each deep n-well (DECAP_W and DECAP_L
 # in layout/tile4x4.py), one for each pair of rows. Its body is the ring, so
@@ -147,13 +155,13 @@ def cell_nets(row, column):
             "WWL": f"WWL{row}", "WWLB": f"WWLB{row}", "VDD": "VDD", "VSS": "VSS"}
 
 
-def flatten(ports, body, row, column, models):
-    """One cell's elements with ports mapped and inner nets and names tagged."""
+def flatten(ports, body, row, column, models, kinds="XRCDQ"):
+    """One cell's elements of the given kinds with ports mapped and inner nets and names tagged."""
     nets = cell_nets(row, column)
     tag = f"R{row}C{column}"
     lines = []
     for words in body:
-        if words[0].lower() == ".model":
+        if words[0].lower() == ".model" or words[0][0].upper() not in kinds:
             continue
         name, nodes, model, params = split_element(words)
         mapped = [nets[node] if node in ports else f"{tag}_{node}" for node in nodes]
@@ -220,26 +228,42 @@ def array_lines():
 # Flat tile and its wells
 # ------------------------------------------------------------------------------
 
-def tile_lines(ports, body):
-    lines = banner("tile4x4.sp", "flat 4 x 4 cells, the LVS view")
-    lines += ["* Devices and their sizes are those of cell10t. Inner nets carry the",
-              "* cell's row and column (R0C0_Q).", ""]
+def tile_lines(ports, body, wire=False):
+    """The flat tile: transistors only for LVS, or with the cell's wire for simulation."""
+    if wire:
+        lines = banner("tile4x4_wire.sp", "flat 4 x 4 cells with their wire")
+        lines += ["* The LVS view (tile4x4.sp) with the wire of cell10t's inner nodes, the",
+                  "* lines' wire and Magic's well area capacitance, for benches that simulate",
+                  "* the schematic tile in place of its extraction.", ""]
+    else:
+        lines = banner("tile4x4.sp", "flat 4 x 4 cells, the LVS view")
+        lines += ["* Devices and their sizes are those of cell10t, without its wire. Inner nets",
+                  "* carry the cell's row and column (R0C0_Q).", ""]
     lines += continued(".subckt tile4x4", port_list(TILE, TILE))
     for row in range(TILE):
         for column in range(TILE):
             lines += ["", f"* row {row}, column {column}"]
-            lines += flatten(ports, body, row, column, {})
+            lines += flatten(ports, body, row, column, {}, "XRCDQ" if wire else "XRDQ")
     lines += [""] + decap_lines(TILE)
+    if wire:
+        lines += ["", "* line wire and Magic's well area capacitance, as in the extracted tile"]
+        for name in ("BL", "BLB"):
+            lines += [f"C{name}{column} {name}{column} VSS {TILE * WIRE_FF_PER_CELL[name]:.2f}f"
+                      for column in range(TILE)]
+        for name in ("WL", "WWL", "WWLB"):
+            farads = TILE * (WIRE_FF_PER_CELL[name] + MAGIC_WELL_FF_PER_CELL[name])
+            node = "VSS" if name == "WWLB" else "VDD"
+            lines += [f"C{name}{row} {name}{row} {node} {farads:.2f}f" for row in range(TILE)]
     lines += ["", ".ends tile4x4"]
     return lines
 
 
 def tile_wells_lines(ports, body):
     cards, models = local_models(body, "tile4x4_wells", "cell10t_wells")
-    models.update(SIDES_CARDS)
+    models.update(TILE_CARDS)
     lines = banner("tile4x4_wells.sp", "flat wells views of the 4 x 4 tile")
-    lines += ["* Junction areas and bipolar cards are those of cell10t_wells. The junctions",
-              "* have no area capacitance, which the extracted tile carries.", ""]
+    lines += ["* Junction areas and bipolar cards are those of cell10t_wells. The junctions'",
+              "* area capacitance is the kit's less the part that Magic extracts.", ""]
     lines += continued(".subckt tile4x4_wells", port_list(TILE, TILE, with_bitlines=False))
     lines += [""] + cards
     for row in range(TILE):
@@ -264,6 +288,7 @@ def main():
         outputs = {
             "array16x16.sp": array_lines(),
             "tile4x4.sp": tile_lines(cell_ports, cell_body),
+            "tile4x4_wire.sp": tile_lines(cell_ports, cell_body, wire=True),
             "tile4x4_wells.sp": tile_wells_lines(wells_ports, wells_body),
         }
     except NetlistError as error:

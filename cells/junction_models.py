@@ -7,8 +7,17 @@
 # (a few 1e-17 V across 1e-10 ohm), which swamps the macro's hold current.
 # These cards are the kit's own, read from the kit at build time, with rs
 # removed and renamed so that they cannot shadow the kit's.
-# The _sides cards also drop the area capacitance, for the wells view of the
-# extracted tile, whose well areas Magic already loads with capacitance.
+#
+# The _tile cards serve the wells view of the drawn tile, whose wells Magic
+# already loads with an area capacitance of its own (the kit's Magic tech
+# file: p-well to deep n-well, deep n-well to substrate and n-well to
+# substrate, each 120 aF/um2, linear). Their area capacitance is the kit's
+# less Magic's, so that the drawn tile and a schematic cell carry the kit's
+# zero-bias figure. At tt the kit gives 382 aF/um2 for the p-well to deep
+# n-well, which leaves 262 aF/um2 here. The kit's 77 aF/um2 (substrate to deep
+# n-well) and 90 aF/um2 (n-well to substrate) are below Magic's, so those
+# cards have none: the deep n-well only loads VDD, and the WWLB n-well of the
+# drawn tile carries 0.08 fF a cell more than a schematic cell.
 
 import argparse
 import os
@@ -21,10 +30,11 @@ JUNCTIONS = {
     "ps2dn": "substrate to deep n-well",
     "pd2nw": "p+ or p-well to n-well",
 }
+MAGIC_AREA_F_PER_UM2 = 120e-18
 
 
-def card(text, junction, sides=False):
-    """The .model card inside the kit's parasitic diode subcircuit, renamed, without rs (and cj for sides)."""
+def card(text, junction, tile=False):
+    """The .model card inside the kit's parasitic diode subcircuit, renamed, without rs (and, for the tile, less Magic's cj)."""
     body = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__model__parasitic__diode_{junction}\s.*?^\.ends", text)
     if not body:
         raise ValueError(f"the kit has no parasitic diode {junction}")
@@ -36,12 +46,15 @@ def card(text, junction, sides=False):
     if len(kept) != len(lines) - 1:
         raise ValueError(f"the kit's diode {junction} has no single rs line to remove")
     name, about = f"patchwell_{junction}", JUNCTIONS[junction]
-    if sides:
+    if tile:
         area = [index for index, line in enumerate(kept) if re.match(r"\+\s*cj\s*=", line)]
         if len(area) != 1:
-            raise ValueError(f"the kit's diode {junction} has no single cj line to remove")
-        kept[area[0]] = "+ cj = 0"
-        name, about = f"{name}_sides", f"{about}, edges only"
+            raise ValueError(f"the kit's diode {junction} has no single cj line")
+        value = kept[area[0]].split("=", 1)[1].strip()
+        if value.startswith("{") and value.endswith("}"):
+            value = value[1:-1]
+        kept[area[0]] = f"+ cj = {{max({value} - {MAGIC_AREA_F_PER_UM2:g}, 0)}}"
+        name, about = f"{name}_tile", f"{about}, less Magic's area capacitance"
     return "\n".join([f"* {about}", f".model {name} d", *kept])
 
 
@@ -51,7 +64,7 @@ def main():
     options = parser.parse_args()
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_FILE)
     text = kit.read_text()
-    cards = [card(text, junction, sides) for sides in (False, True) for junction in JUNCTIONS]
+    cards = [card(text, junction, tile) for tile in (False, True) for junction in JUNCTIONS]
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* junctions.spice, typed out by cells/{Path(__file__).name} from the kit's {KIT_FILE}\n"

@@ -2,8 +2,8 @@
 * tile4x4.sp    flat 4 x 4 cells, the LVS view
 * ------------------------------------------------------------------------------
 * Typed out by cells/gen_array.py; regenerate it, never edit it.
-* Devices and their sizes are those of cell10t. Inner nets carry the
-* cell's row and column (R0C0_Q).
+* Devices and their sizes are those of cell10t, without its wire. Inner nets
+* carry the cell's row and column (R0C0_Q).
 
 .subckt tile4x4 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 WL0 WL1 WL2 WL3 WWL0 WWL1
 + WWL2 WWL3 WWLB0 WWLB1 WWLB2 WWLB3 VDD VSS

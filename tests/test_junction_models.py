@@ -39,10 +39,12 @@ def test_a_missing_junction_or_rs_fails():
         junction_models.card(KIT.replace("+ rs = {900*1e-12}\n", ""), "pw2dn")
 
 
-def test_the_sides_card_drops_only_the_area_capacitance():
-    text = junction_models.card(KIT, "pw2dn", sides=True)
-    assert ".model patchwell_pw2dn_sides d" in text
-    assert "+ cj = 0" in text and "sw_pw_dnw_cj" not in text
+def test_the_tile_card_takes_magics_area_capacitance_off():
+    text = junction_models.card(KIT, "pw2dn", tile=True)
+    assert ".model patchwell_pw2dn_tile d" in text
+    assert "+ cj = {max(sw_pw_dnw_cj*1e-12 - 1.2e-16, 0)}" in text
     assert "js = 1.4693e-017" in text and "rs" not in text.replace("p-well", "")
+    plain = KIT.replace("{sw_pw_dnw_cj*1e-12}", "3.824e-16")
+    assert "+ cj = {max(3.824e-16 - 1.2e-16, 0)}" in junction_models.card(plain, "pw2dn", tile=True)
     with pytest.raises(ValueError):
-        junction_models.card(KIT.replace("+ cj = {sw_pw_dnw_cj*1e-12}\n", ""), "pw2dn", sides=True)
+        junction_models.card(KIT.replace("+ cj = {sw_pw_dnw_cj*1e-12}\n", ""), "pw2dn", tile=True)
