@@ -61,8 +61,14 @@ MP_L = 0.75
 MP_DIFF   = (0.845, 0.845 + MP_W)       # bottom and top of the pull-up's diffusion
 WWLB_WELL = (0.635, max(0.635 + NWELL_WIDTH, MP_DIFF[1] + PDIFF_IN_NWELL))
 DEEP_WELL = WWLB_WELL[1] + DNWELL_TO_NWELL
-SPLIT     = (9.365, 9.365 + NWELL_WIDTH)    # n-well between the WWL and WL p-wells
-MIDDLE    = 12.565                          # n-well between the two WL p-wells
+
+# A pull-up too wide for the minimum WWLB n-well pushes the deep n-well, and
+# with it everything of the cell above STRETCH_Y, up by RISE. Only vertical
+# wires cross STRETCH_Y, in the substrate gap above MN7 and MN8.
+RISE      = WWLB_WELL[1] - WWLB_WELL[0] - NWELL_WIDTH
+STRETCH_Y = 5.4
+SPLIT     = (9.365 + RISE, 9.365 + RISE + NWELL_WIDTH)    # n-well between the WWL and WL p-wells
+MIDDLE    = 12.565 + RISE                                 # n-well between the two WL p-wells
 
 WIDTH  = 3.10
 HEIGHT = MIDDLE + NWELL_WIDTH / 2
@@ -80,8 +86,8 @@ GUARD        = (2.445, 0.645)           # middle of the guard ring's sides, x an
 VDD_LINE  = (-0.15, 0.15)
 WWLB_LINE = (0.94, 1.17)
 VSS_LINE  = (2.755, 3.055)
-WWL_LINE  = (9.185, 9.415)
-WL_LINE   = (10.155, 10.385)
+WWL_LINE  = (9.185 + RISE, 9.415 + RISE)
+WL_LINE   = (10.155 + RISE, 10.385 + RISE)
 
 GRID = 0.005
 
@@ -156,8 +162,8 @@ def label(cell, layer, text, x, y):
 
 def half(cell):
     # pull-up MP1 in the WWLB n-well. Its gate starts 0.14 um into the cell and
-    # the drain contact follows the gate; a longer or wider device than
-    # 0.42/0.75 needs the WWLB tap and the cross-coupling moved.
+    # the drain contact follows the gate. A gate longer than 0.75 um needs the
+    # WWLB tap moved, and one wider than 0.6 um the cross-coupling.
     bottom, top = MP_DIFF
     drain = 0.14 + MP_L + 0.055
     box(cell, DIFF, -0.125, bottom, drain + 0.21, top)
@@ -266,12 +272,17 @@ def middle(cell):
 
 
 def cell10t():
-    cell = gdstk.Cell("cell10t")
+    drawn = gdstk.Cell("drawn")
     left = gdstk.Cell("left")
     half(left)
     for shape in left.polygons:
-        cell.add(shape.copy(), shape.copy().mirror((WIDTH / 2, 0), (WIDTH / 2, 1)))
-    middle(cell)
+        drawn.add(shape.copy(), shape.copy().mirror((WIDTH / 2, 0), (WIDTH / 2, 1)))
+    middle(drawn)
+
+    cell = gdstk.Cell("cell10t")
+    for shape in drawn.polygons:
+        points = [(x, snap(y + RISE) if y > STRETCH_Y else y) for x, y in shape.points]
+        cell.add(gdstk.Polygon(points, layer=shape.layer, datatype=shape.datatype))
     return cell
 
 

@@ -85,3 +85,52 @@ def test_every_project_netlist_pairs_its_views(netlist):
     text = path.read_text()
     assert any(model in PAIRS for model, _ in instances(text)), f"{netlist} holds no cell or tile"
     assert unpaired(text) == []
+
+
+# ------------------------------------------------------------------------------
+# Tile views
+# ------------------------------------------------------------------------------
+
+def elements(text):
+    """Element lines of a netlist, continuations joined, comments and dot lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [" ".join(line.split()) for line in lines if not line.startswith(".")]
+
+
+def split_views(lvs, wire):
+    """Transistors of each view and the wire view's other elements."""
+    lvs_lines, wire_lines = elements(lvs), elements(wire)
+    return ([line for line in lvs_lines if line[0] in "xX"], [line for line in lvs_lines if line[0] not in "xX"],
+            [line for line in wire_lines if line[0] in "xX"], [line for line in wire_lines if line[0] not in "xX"])
+
+
+def test_the_lvs_view_is_the_wire_view_without_its_capacitors():
+    lvs = (ROOT / "cells/tile4x4.sp").read_text()
+    wire = (ROOT / "cells/tile4x4_wire.sp").read_text()
+    lvs_devices, lvs_other, wire_devices, wire_other = split_views(lvs, wire)
+    assert lvs_devices == wire_devices and len(lvs_devices) == 162
+    assert lvs_other == []
+    assert wire_other and all(line[0] in "cC" for line in wire_other)
+
+
+def test_a_capacitor_in_the_lvs_view_or_a_lost_device_is_found():
+    lvs = "XA Q QB VDD VDD pfet\nXB Q QB VSS VSS nfet\n"
+    wire = lvs + "CW Q VSS 1f\n"
+    assert split_views(lvs + "CW Q VSS 1f\n", wire)[1] == ["CW Q VSS 1f"]
+    lost = split_views(lvs, wire.replace("XB Q QB VSS VSS nfet\n", ""))
+    assert lost[0] != lost[2]
+
+
+def test_each_pair_of_rows_has_its_ring_decoupling():
+    for netlist, pairs in (("cells/tile4x4.sp", 2), ("cells/array16x16.sp", 8)):
+        decaps = [line for line in elements((ROOT / netlist).read_text()) if line.startswith("XDECAP_P")]
+        assert len(decaps) == pairs, netlist
+        assert all(line.split()[1:5] == ["VDD", "VSS", "VDD", "VDD"] for line in decaps), netlist
