@@ -159,6 +159,23 @@ the one that stands in the netlists.
      - The metal-1 end of the QMID jumper covered its contact by 0.03 um too
        little
      - Jumper extended by 0.03 um past the contact
+   * - tile4x4
+     - LVS matched (160 devices, 22 ports) on a copy of the layout whose deep
+       n-well ring taps reached no metal
+     - No device had a terminal on the deep n-well or its ring, so LVS never
+       compared that net
+     - A 0.60/0.50 decoupling PMOS in each ring, body on the ring, in the
+       layout and the typed-out tile and array; LVS now matches 162 devices,
+       and fails with the ring floating or on VSS
+   * - tile4x4
+     - Write at ss 22.2 ns on the schematic tile against 26.1 ns extracted
+       (column bench)
+     - The storage nodes' 2.7 fF of wire existed only in the extraction, and
+       the tile's wells view had no p-well area capacitance, where the
+       schematic cells carried the kit's 382 aF/um2
+     - Inner-node wire in cell10t, a wire view of the tile for schematic runs,
+       and tile junction cards of the kit's less Magic's 120 aF/um2; 26.9 ns
+       on the wire view against 26.0 ns extracted
 
 2. Benches and logic
 ====================
