@@ -20,13 +20,14 @@ TILE    = 4
 # ------------------------------------------------------------------------------
 # The drawn cell (layout/tile4x4.py) is 3.10 um along the word lines and
 # 12.985 um along the bitlines. The wire capacitance of each line per cell is
-# Magic's, from 8 x 4 and 4 x 8 tiles less the 4 x 4 one, so that the tile's
-# ends cancel: BL 1.78 fF, WL 1.94, WWL 1.97 and WWLB 1.05 as extracted. Less
-# the coupling to the cell's inner nodes, which cell10t carries (BL 0.31 fF,
-# WL 0.26, WWL 0.62, WWLB 0.31), and less Magic's well area capacitance at
-# 120 aF/um2 (below), which the wells view carries at the kit's figure, that
-# leaves the values here. The metal resistance (under 150 ohm end to end) is
-# left out.
+# Magic's, from the tile drawn 8 x 4 and 4 x 8 (ROWS and COLUMNS in the
+# script) less the 4 x 4 one, each through Magic's `extract all` and
+# `ext2spice cthresh 0`, so that the tile's ends cancel: BL 1.78 fF, WL 1.94,
+# WWL 1.97 and WWLB 1.05 as extracted. Less the coupling to the cell's inner
+# nodes, which cell10t carries (BL 0.31 fF, WL 0.26, WWL 0.62, WWLB 0.31),
+# and less Magic's well area capacitance at 120 aF/um2 (below), which the
+# wells view carries at the kit's figure, that leaves the values here. The
+# metal resistance (under 150 ohm end to end) is left out.
 
 PITCH_ROW_UM    = 3.10
 PITCH_COLUMN_UM = 12.985
@@ -44,7 +45,7 @@ TILE_CARDS = {"patchwell_pw2dn": "patchwell_pw2dn_tile", "patchwell_ps2dn": "pat
 # Decoupling PMOS drawn in the ring of each deep n-well (DECAP_W and DECAP_L
 # in layout/tile4x4.py), one for each pair of rows. Its body is the ring, so
 # LVS finds a ring that is not on VDD.
-DECAP = ("sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78")
+DECAP = "sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78"
 
 CELL_PORTS  = ["BL", "BLB", "WL", "WWL", "WWLB", "VDD", "VSS"]
 WELLS_PORTS = ["WL", "WWL", "WWLB", "VDD", "VSS"]
@@ -251,9 +252,9 @@ def tile_lines(ports, body, wire=False):
             lines += [f"C{name}{column} {name}{column} VSS {TILE * WIRE_FF_PER_CELL[name]:.2f}f"
                       for column in range(TILE)]
         for name in ("WL", "WWL", "WWLB"):
-            farads = TILE * (WIRE_FF_PER_CELL[name] + MAGIC_WELL_FF_PER_CELL[name])
+            femtofarads = TILE * (WIRE_FF_PER_CELL[name] + MAGIC_WELL_FF_PER_CELL[name])
             node = "VSS" if name == "WWLB" else "VDD"
-            lines += [f"C{name}{row} {name}{row} {node} {farads:.2f}f" for row in range(TILE)]
+            lines += [f"C{name}{row} {name}{row} {node} {femtofarads:.2f}f" for row in range(TILE)]
     lines += ["", ".ends tile4x4"]
     return lines
 
