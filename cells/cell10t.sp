@@ -57,10 +57,11 @@ XMN8 QBMID Q   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0
 * ------------------------------------------------------------------------------
 * Wire of the inner nodes
 * ------------------------------------------------------------------------------
-* Per cell, from the extracted 4 x 4 tile (Magic, mean over the 16 cells).
-* Coupling to a neighbouring cell's nodes is put on VSS. The lines' own wire
-* is in the array's wire estimate, and the LVS view of the tile leaves these
-* out.
+* Mean over the 16 cells of the tile extracted by `signoff extract
+* signoff/tile.toml` (Magic, 2.74 fF on Q, 2.73 on QB, 1.47 on QMID and
+* QBMID). Coupling to a neighbouring cell's nodes is put on VSS. The lines'
+* own wire is in the array's wire estimate, and the tile's LVS view leaves
+* these out.
 CW_Q_VSS        Q      VSS    1.20f
 CW_QB_VSS       QB     VSS    1.16f
 CW_Q_QB         Q      QB     0.43f
