@@ -2,8 +2,8 @@
 * tile4x4.sp    flat 4 x 4 cells, the LVS view
 * ------------------------------------------------------------------------------
 * Typed out by cells/gen_array.py; regenerate it, never edit it.
-* Devices and their sizes are those of cell10t. Inner nets carry the
-* cell's row and column (R0C0_Q).
+* Devices and their sizes are those of cell10t, without its wire. Inner nets
+* carry the cell's row and column (R0C0_Q).
 
 .subckt tile4x4 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 WL0 WL1 WL2 WL3 WWL0 WWL1
 + WWL2 WWL3 WWLB0 WWLB1 WWLB2 WWLB3 VDD VSS
@@ -199,5 +199,10 @@ XR3C3_MN5 BL3 WL3 R3C3_QMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4
 XR3C3_MN6 BLB3 WL3 R3C3_QBMID WL3 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C3_MN7 R3C3_QMID R3C3_QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XR3C3_MN8 R3C3_QBMID R3C3_Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.50 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
+* deep n-well of rows 0 and 1
+XDECAP_P0 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* deep n-well of rows 2 and 3
+XDECAP_P1 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.50 as=0.174 ad=0.174 ps=1.78 pd=1.78
 
 .ends tile4x4

@@ -33,26 +33,51 @@ PIN  = {MET1: (68, 16), MET2: (69, 16)}
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
 # ------------------------------------------------------------------------------
+# Rules of the kit that set the pitch (um)
+# ------------------------------------------------------------------------------
+
+NWELL_WIDTH      = 0.84                 # nwell.1
+DNWELL_TO_NWELL  = 4.5                  # nwell.7, deep n-well to an unrelated n-well
+PDIFF_IN_NWELL   = 0.18                 # diff/tap.8, n-well enclosure of p+ diffusion
+RING_OUTSIDE     = 0.4                  # nwell.5a, n-well ring past the deep n-well
+RING_INSIDE      = 1.03                 # nwell.6, deep n-well past the ring's hole
+
+# ------------------------------------------------------------------------------
 # Pitch and stack of one row (um)
 # ------------------------------------------------------------------------------
 # A row runs from its VDD rail (y = 0) to the middle of the deep n-well it
-# shares with the mirrored row above. The deep n-well keeps 4.5 um from the
-# WWLB n-well, and the gap holds the read drivers MN7 and MN8 on the substrate.
+# shares with the mirrored row above. The deep n-well keeps its spacing from
+# the WWLB n-well, and the gap holds the read drivers MN7 and MN8 on the
+# substrate. The n-well between the two WL p-wells is of minimum width about
+# the mirror line.
 
 ROWS    = 4
 COLUMNS = 4
 
+# pull-up MP1 and MP2 as drawn
+MP_W = 0.42
+MP_L = 0.75
+
+MP_DIFF   = (0.845, 0.845 + MP_W)       # bottom and top of the pull-up's diffusion
+WWLB_WELL = (0.635, max(0.635 + NWELL_WIDTH, MP_DIFF[1] + PDIFF_IN_NWELL))
+DEEP_WELL = WWLB_WELL[1] + DNWELL_TO_NWELL
+
+# A pull-up too wide for the minimum WWLB n-well pushes the deep n-well, and
+# with it everything of the cell above STRETCH_Y, up by RISE. Only vertical
+# wires cross STRETCH_Y, in the substrate gap above MN7 and MN8.
+RISE      = WWLB_WELL[1] - WWLB_WELL[0] - NWELL_WIDTH
+STRETCH_Y = 5.4
+SPLIT     = (9.365 + RISE, 9.365 + RISE + NWELL_WIDTH)    # n-well between the WWL and WL p-wells
+MIDDLE    = 12.565 + RISE                                 # n-well between the two WL p-wells
+
 WIDTH  = 3.10
-HEIGHT = 12.985
+HEIGHT = MIDDLE + NWELL_WIDTH / 2
 
-WWLB_WELL = (0.635, 1.475)
-DEEP_WELL = 5.975                       # WWLB n-well + 4.5
-SPLIT     = (9.365, 10.205)             # n-well between the WWL and WL p-wells
-MIDDLE    = 12.565                      # n-well between the two WL p-wells
+# decoupling PMOS in each deep n-well's ring, body on the ring
+DECAP_W = 0.60
+DECAP_L = 0.50
 
-# Ring of the deep n-well, and the tile's ends past the outer columns
-RING_OUTSIDE = 0.4
-RING_INSIDE  = 1.03
+# Tile's ends past the outer columns
 WELL_END     = 0.5                      # p-wells and WWLB n-well
 LINE_END     = 1.75                     # WWLB, WWL and WL lines, past the VDD spine
 GUARD        = (2.445, 0.645)           # middle of the guard ring's sides, x and y
@@ -61,8 +86,8 @@ GUARD        = (2.445, 0.645)           # middle of the guard ring's sides, x an
 VDD_LINE  = (-0.15, 0.15)
 WWLB_LINE = (0.94, 1.17)
 VSS_LINE  = (2.755, 3.055)
-WWL_LINE  = (9.185, 9.415)
-WL_LINE   = (10.155, 10.385)
+WWL_LINE  = (9.185 + RISE, 9.415 + RISE)
+WL_LINE   = (10.155 + RISE, 10.385 + RISE)
 
 GRID = 0.005
 
@@ -136,22 +161,26 @@ def label(cell, layer, text, x, y):
 # has the same orientation.
 
 def half(cell):
-    # pull-up MP1, 0.42/0.75, in the WWLB n-well
-    box(cell, DIFF, -0.125, 0.845, 1.155, 1.265)
-    box(cell, POLY, 0.14, 0.715, 0.89, 1.395)
-    contacts(cell, -0.085, 0.97, 1)
-    box(cell, LI, -0.085, -0.085, 0.085, 1.22)
+    # pull-up MP1 in the WWLB n-well. Its gate starts 0.14 um into the cell and
+    # the drain contact follows the gate. A gate longer than 0.75 um needs the
+    # WWLB tap moved, and one wider than 0.6 um the cross-coupling.
+    bottom, top = MP_DIFF
+    drain = 0.14 + MP_L + 0.055
+    box(cell, DIFF, -0.125, bottom, drain + 0.21, top)
+    box(cell, POLY, 0.14, bottom - 0.13, 0.14 + MP_L, top + 0.13)
+    contacts(cell, -0.085, bottom + 0.125, 1)
+    box(cell, LI, -0.085, -0.085, 0.085, bottom + 0.375)
     box(cell, MCON, -0.085, -0.085, 0.085, 0.085)
-    contacts(cell, 0.945, 0.97, 1)
-    box(cell, PSDM, -0.25, 0.72, 1.30, 1.39)
+    contacts(cell, drain, bottom + 0.125, 1)
+    box(cell, PSDM, -0.25, bottom - 0.125, drain + 0.355, top + 0.125)
 
     # storage node Q: MP1 drain up the gap, over to MN1 and MN3
-    box(cell, LI, 0.945, 0.89, 1.205, 1.22)
-    box(cell, LI, 1.035, 0.89, 1.205, 6.125)
+    box(cell, LI, drain, bottom + 0.045, 1.205, bottom + 0.375)
+    box(cell, LI, 1.035, bottom + 0.045, 1.205, 6.125)
     box(cell, LI, 0.555, 5.955, 1.205, 6.125)
 
     # gate QB of MP1, MN7 and MN1
-    box(cell, POLY, 0.14, 1.395, 0.44, 8.315)
+    box(cell, POLY, 0.14, top + 0.13, 0.44, 8.315)
 
     # read driver MN7, 1.68/0.50, on the substrate
     box(cell, DIFF, -0.125, 3.555, 0.905, 5.235)
@@ -243,12 +272,17 @@ def middle(cell):
 
 
 def cell10t():
-    cell = gdstk.Cell("cell10t")
+    drawn = gdstk.Cell("drawn")
     left = gdstk.Cell("left")
     half(left)
     for shape in left.polygons:
-        cell.add(shape.copy(), shape.copy().mirror((WIDTH / 2, 0), (WIDTH / 2, 1)))
-    middle(cell)
+        drawn.add(shape.copy(), shape.copy().mirror((WIDTH / 2, 0), (WIDTH / 2, 1)))
+    middle(drawn)
+
+    cell = gdstk.Cell("cell10t")
+    for shape in drawn.polygons:
+        points = [(x, snap(y + RISE) if y > STRETCH_Y else y) for x, y in shape.points]
+        cell.add(gdstk.Polygon(points, layer=shape.layer, datatype=shape.datatype))
     return cell
 
 
@@ -275,6 +309,33 @@ def band(cell, layer, outer, inner):
     cell.add(*gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]),
                             gdstk.rectangle(inner[:2], inner[2:]), "not",
                             layer=layer[0], datatype=layer[1]))
+
+
+def decap(cell, x, bottom, guard_x):
+    """PMOS in the ring's left side at x, S and D on VDD, gate on the guard
+    ring (VSS). Its body is the ring, so LVS sees the deep n-well's net.
+    Returns the height where the ring tap can start."""
+    left = x - 0.145
+    diff_bottom = bottom + 0.25
+    gate = diff_bottom + 0.285
+    diff_top = gate + DECAP_L + 0.285
+    box(cell, DIFF, left, diff_bottom, left + DECAP_W, diff_top)
+    box(cell, PSDM, left - 0.125, diff_bottom - 0.125, left + DECAP_W + 0.125, diff_top + 0.125)
+
+    # gate, out to a contact beside the diffusion and over to the guard ring
+    middle = gate + DECAP_L / 2
+    box(cell, POLY, x - 0.675, gate, left + DECAP_W + 0.13, gate + DECAP_L)
+    box(cell, POLY, x - 0.675, middle - 0.165, x - 0.345, middle + 0.165)
+    poly_contact(cell, x - 0.595, middle - 0.085)
+    box(cell, LI, -guard_x - 0.15, middle - 0.085, x - 0.345, middle + 0.085)
+
+    # source and drain under the ring tap's column, with their own via
+    via_y = diff_top + 0.3
+    box(cell, LICON, x - 0.085, diff_bottom + 0.06, x + 0.085, diff_bottom + 0.23)
+    box(cell, LICON, x - 0.085, diff_top - 0.23, x + 0.085, diff_top - 0.06)
+    box(cell, LI, x - 0.085, diff_bottom - 0.02, x + 0.085, via_y + 0.165)
+    via_stack(cell, x, via_y)
+    return via_y + 0.4
 
 
 def tile():
@@ -308,13 +369,15 @@ def tile():
             row_box(cell, NWELL, row, -WELL_END, SPLIT[0], right + WELL_END, SPLIT[1])
         row_box(cell, NWELL, 2 * pair, -WELL_END, MIDDLE, right + WELL_END, 2 * HEIGHT - MIDDLE)
 
-        # ring taps on both sides, up to the VDD spines
-        for x in (-ring_x, right + ring_x):
-            box(cell, TAP, x - 0.205, bottom - 0.2, x + 0.205, top + 0.2)
-            box(cell, NSDM, x - 0.33, bottom - 0.325, x + 0.33, top + 0.325)
-            first, last = fill(cell, x, bottom - 0.2, top + 0.2)
+        # ring taps on both sides, up to the VDD spines; the left one starts
+        # above the decoupling PMOS
+        start = decap(cell, -ring_x, bottom, guard_x)
+        for x, tap_bottom in ((-ring_x, start), (right + ring_x, bottom - 0.2)):
+            box(cell, TAP, x - 0.205, tap_bottom, x + 0.205, top + 0.2)
+            box(cell, NSDM, x - 0.33, tap_bottom - 0.125, x + 0.33, top + 0.325)
+            first, last = fill(cell, x, tap_bottom, top + 0.2)
             box(cell, LI, x - 0.085, first - 0.08, x + 0.085, last + 0.08)
-            for y in (bottom + 1.5, base + HEIGHT, top - 1.5):
+            for y in (max(bottom + 1.5, tap_bottom + 0.5), base + HEIGHT, top - 1.5):
                 via_stack(cell, x, y)
 
     # low threshold over every device
