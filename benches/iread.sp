@@ -7,7 +7,7 @@
 * read. The other 15 cells of the column hold Q = 0, the state whose read
 * stack leaks BL down. The bitlines carry the column's own load: the cells,
 * precharge, write driver, sense amplifier and the wire estimate of the
-* column bench (1.80 fF a cell). Both bitlines start precharged by .ic and
+* column bench (1.47 fF a cell). Both bitlines start precharged by .ic and
 * float, and are sensed 18 ns after WL reaches 90 %.
 
 .param vdd   = 0.6
@@ -82,8 +82,8 @@ XPRECHARGE BL BLB PRE_B VDD precharge
 XWRITE     BL BLB D WDEN VDD 0 write_driver
 XSENSE     BL BLB SAE Q VDD 0 sense_amp
 CQ         Q   0 5f
-CW_BL      BL  0 28.8f
-CW_BLB     BLB 0 28.8f
+CW_BL      BL  0 23.5f
+CW_BLB     BLB 0 23.5f
 
 .ic v(bl)={vdd} v(blb)={vdd} v(xcell0.q)={vdd} v(xcell0.qb)=0
 .ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
