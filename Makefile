@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sram.toml
 
 
-.PHONY: all models seq array stimulus sizing generated tables test check signoff macro clean
+.PHONY: all models seq array stimulus limited sizing generated tables test check signoff macro clean
 
-all: models seq array stimulus sizing
+all: models seq array stimulus limited sizing
 
 # ------------------------------------------------------------------------------
 # Well junction cards
@@ -50,9 +50,18 @@ build/gen/stim_%.inc: benches/stimulus.py
 	@mkdir -p build/gen
 	$(PYTHON) benches/stimulus.py $* --out build/gen
 
-generated: array stimulus
+generated: array stimulus limited
 	cp build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wells.sp cells/
 	cp build/gen/stim_* benches/
+	cp build/gen/body_limited.sp benches/
+
+# Cells with their forward body bias limited, for the limited bench
+
+limited: build/gen/body_limited.sp
+
+build/gen/body_limited.sp: benches/body_limited.py cells/cell10t.sp cells/write_driver.sp cells/sense_amp.sp
+	@mkdir -p build/gen
+	$(PYTHON) benches/body_limited.py --out build/gen
 
 # ------------------------------------------------------------------------------
 # Sizing tables

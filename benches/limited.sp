@@ -117,6 +117,10 @@ set num_threads=1
 save v(wl1) v(wl2) v(wwl1) v(wwl2) v(wwlb1) v(wwlb2) v(bl) v(blb) v(sae) v(q)
 + v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
 tran 0.1n $&tstop 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata limited.txt v(wl1) v(wl2) v(wwl1) v(wwl2) v(wwlb1) v(wwlb2) v(bl) v(blb) v(sae) v(q)
++ v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
 let half = vtop / 2
 let high = 0.9 * vtop
 
@@ -203,10 +207,6 @@ else
   end
   print read1_ns read2_ns t_read_ns
 end
-set wr_singlescale
-set wr_vecnames
-wrdata limited.txt v(wl1) v(wl2) v(wwl1) v(wwl2) v(wwlb1) v(wwlb2) v(bl) v(blb) v(sae) v(q)
-+ v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
 quit
 .endc
 

@@ -159,6 +159,16 @@ the one that stands in the netlists.
      - The metal-1 end of the QMID jumper covered its contact by 0.03 um too
        little
      - Jumper extended by 0.03 um past the contact
+   * - cell10t
+     - With the bodies held to the models' range (0.3 V NMOS, 0.1 V PMOS)
+       the write takes 51.4 ns at ss and 42.4 ns at fs, 0 C, against 30 ns
+       (limited bench)
+     - At ss the rising node climbs on the 0.42/0.75 pull-up alone once WWLB
+       no longer boosts it. At fs the driver's series pair and MN6 with MN4
+       pull the high node down slowly against that pull-up
+     - Not fixed. A 0.42/0.35 pull-up with wider MN3 to MN6 and a stronger
+       driver meets 30 ns, but leaves 31 to 41 mV of hold SNM at fs and adds
+       0.9 to 1.9 uW at tt (doc/records/write_body_limit.txt)
 
 2. Benches and logic
 ====================
