@@ -11,7 +11,6 @@
 
 .include body_limited.sp
 
-.param tclock = 12.5n
 .csparam vtop  = {vdd}
 .csparam t0    = 50n
 .csparam t1    = 250n
