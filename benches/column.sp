@@ -500,7 +500,7 @@ CQ11          Q11  0 5f
 .ic v(q14)=0 v(xsense14.qb)={vdd}
 .ic v(q15)={vdd} v(xsense15.qb)=0
 
-.save v(clk) v(sae)
+.save v(clk) v(sae) v(pre_b)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 .save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
@@ -516,7 +516,7 @@ set ngbehavior=hsa
 tran 0.1n $&stim_stop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata column.txt v(clk) v(sae)
+wrdata column.txt v(clk) v(sae) v(pre_b)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)

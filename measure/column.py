@@ -17,6 +17,7 @@ EDGE_WINDOW  = 5e-9         # s, how far the capture edge may sit from its slot
 WRITE_LEVEL  = 0.9          # share of VDD that a written node must reach
 ROWS         = 16
 ACCESS       = 200e-9       # s, one access of the sequencer
+SAE_SETTLE   = 5e-9         # s, from SAE to the word-line sample of a read
 
 
 # ------------------------------------------------------------------------------
@@ -163,19 +164,40 @@ def capture_edges(found, reads):
     return sorted(captures)
 
 
-def word_line_figures(found, reads):
-    """The highest WL or WWL of any row at each capture edge after the first, and a line for each edge."""
+def sample_points(found, reads, vdd):
+    """Where a word line must be closed: each capture after the first, SAE plus 5 ns of each read and each fall of PRE_B."""
     time = found["time"]
-    captures = capture_edges(found, reads)[1:]
-    if not captures:
+    captures = capture_edges(found, reads)
+    if len(captures) < 2:
         raise ValueError("no capture edge after the first")
-    lines, highest = [], None
+    points = [(f"capture at {capture * 1e9:.1f} ns", capture) for capture in captures[1:]]
+
+    rises = crossings(time, vector(found, "sae"), vdd / 2, True)
+    for sample_at, address, _ in reads:
+        capture = capture_edge(found, sample_at)
+        sae = later(rises, capture)
+        if sae is None or sae > sample_at:
+            raise ValueError(f"SAE never rose in the read of row {address}")
+        points.append((f"SAE + 5 ns at {(sae + SAE_SETTLE) * 1e9:.1f} ns", sae + SAE_SETTLE))
+
+    falls = crossings(time, vector(found, "pre_b"), vdd / 2, False)
     for capture in captures:
-        levels = {f"{kind}{row}": value_at(time, vector(found, f"{kind}{row}"), capture)
+        opened = later(falls, capture)
+        if opened is None or opened > capture + ACCESS:
+            raise ValueError(f"PRE_B never fell in the access captured at {capture * 1e9:.1f} ns")
+        points.append((f"PRE_B fall at {opened * 1e9:.1f} ns", opened))
+    return sorted(points, key=lambda point: point[1])
+
+
+def word_line_figures(found, reads, vdd):
+    """The highest WL or WWL of any row over the sample points, and a line for each point."""
+    time = found["time"]
+    lines, highest = [], None
+    for label, at in sample_points(found, reads, vdd):
+        levels = {f"{kind}{row}": value_at(time, vector(found, f"{kind}{row}"), at)
                   for kind in ("wl", "wwl") for row in range(ROWS)}
         name = max(levels, key=levels.get)
-        lines.append(f"capture at {capture * 1e9:.1f} ns: highest word line {name.upper()} "
-                     f"at {levels[name] * 1e3:.1f} mV")
+        lines.append(f"{label}: highest word line {name.upper()} at {levels[name] * 1e3:.1f} mV")
         highest = levels[name] if highest is None else max(highest, levels[name])
     return highest, lines
 
@@ -227,7 +249,7 @@ def main(arguments=None):
     found = waves(options.waves)
     errors, access, split, read_lines = read_figures(found, reads, vdd)
     write, write_lines = write_figures(found, starts, vdd)
-    left, word_line_lines = word_line_figures(found, reads)
+    left, word_line_lines = word_line_figures(found, reads, vdd)
     print("\n".join(read_budget(found, reads, vdd) + read_lines + write_lines + word_line_lines))
 
     print(f"read_errors = {errors}")

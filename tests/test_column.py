@@ -38,7 +38,7 @@ def build(access=None, splits=None, writes=None, stuck=None):
     for sample_at, address, word in READS:
         capture = sample_at - 190e-9 + 0.5e-9
         found["sae"] += ramp(time, capture + 40e-9, 0, VDD) - ramp(time, capture + 80e-9, 0, VDD)
-        found[f"wl{address}"] = ramp(time, capture + 18e-9, 0, VDD) - ramp(time, capture + 55e-9, 0, VDD)
+        found[f"wl{address}"] = ramp(time, capture + 18e-9, 0, VDD) - ramp(time, capture + 38e-9, 0, VDD)
     for column_index in column.COLUMNS:
         # the latch starts at the complement of the first read
         level = VDD * (1 - ((READS[0][2] >> column_index) & 1))
@@ -82,10 +82,14 @@ def build(access=None, splits=None, writes=None, stuck=None):
     for row in range(column.ROWS):
         found.setdefault(f"wl{row}", np.zeros_like(time))
         found.setdefault(f"wwl{row}", np.zeros_like(time))
+    found["pre_b"] = sum(ramp(time, capture + 1e-9, 0, VDD) - ramp(time, fall, 0, VDD)
+                         for capture, fall in zip(CAPTURES, PRE_B_FALLS))
     return found, starts
 
 
-CAPTURES = [150.5e-9, 350.5e-9, 550.5e-9, 750.5e-9]
+CAPTURES    = [150.5e-9, 350.5e-9, 550.5e-9, 750.5e-9]
+PRE_B_FALLS = [capture + 88.5e-9 for capture in CAPTURES]
+SAE_LATE    = [capture + 45e-9 for capture in CAPTURES[2:]]
 
 
 def linger(found, name, at, level):
@@ -217,14 +221,48 @@ def test_capture_edges_of_every_access():
 def test_word_line_left_known():
     found, _ = build()
     linger(found, "wwl1", CAPTURES[1], 0.12)
-    highest, lines = column.word_line_figures(found, READS)
+    highest, lines = column.word_line_figures(found, READS, VDD)
     assert highest == pytest.approx(0.12, abs=1e-3)
-    assert "WWL1 at 120.0 mV" in lines[0]
+    assert "capture at 350.5 ns: highest word line WWL1 at 120.0 mV" in lines
 
 
 def test_word_lines_closed():
     found, _ = build()
-    assert column.word_line_figures(found, READS)[0] == pytest.approx(0, abs=1e-6)
+    highest, lines = column.word_line_figures(found, READS, VDD)
+    assert highest == pytest.approx(0, abs=1e-6)
+    # three captures, two reads and four precharge openings
+    assert len(lines) == 9
+
+
+def test_sample_points_known():
+    found, _ = build()
+    points = [at for _, at in column.sample_points(found, READS, VDD)]
+    assert points == pytest.approx(sorted(CAPTURES[1:] + SAE_LATE + PRE_B_FALLS), abs=0.05e-9)
+
+
+def test_word_line_left_after_sae_caught():
+    found, _ = build()
+    linger(found, "wl1", SAE_LATE[0], 0.15)
+    highest, lines = column.word_line_figures(found, READS, VDD)
+    assert highest == pytest.approx(0.15, abs=1e-3)
+    assert "SAE + 5 ns at 595.5 ns: highest word line WL1 at 150.0 mV" in lines
+
+
+def test_word_line_left_at_precharge_caught():
+    found, _ = build()
+    linger(found, "wwl1", PRE_B_FALLS[0], 0.12)
+    highest, lines = column.word_line_figures(found, READS, VDD)
+    assert highest == pytest.approx(0.12, abs=1e-3)
+    assert "PRE_B fall at 239.0 ns: highest word line WWL1 at 120.0 mV" in lines
+
+
+def test_precharge_rising_edge_is_not_the_sample():
+    found, _ = build()
+    linger(found, "wl2", PRE_B_FALLS[3], 0.1)
+    assert column.word_line_figures(found, READS, VDD)[0] == pytest.approx(0.1, abs=1e-3)
+    # PRE_B upside down falls at each capture in place of the precharge opening
+    found["pre_b"] = VDD - found["pre_b"]
+    assert column.word_line_figures(found, READS, VDD)[0] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(("wl5", 0.05), ("wwl2", 0.08)), (("wwl2", 0.08), ("wl5", 0.05))])
@@ -232,21 +270,43 @@ def test_highest_word_line_in_either_order(first, second):
     found, _ = build()
     linger(found, first[0], CAPTURES[2], first[1])
     linger(found, second[0], CAPTURES[3], second[1])
-    assert column.word_line_figures(found, READS)[0] == pytest.approx(0.08, abs=1e-3)
+    assert column.word_line_figures(found, READS, VDD)[0] == pytest.approx(0.08, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(("wl1", 0.04), ("wwl2", 0.09)), (("wwl2", 0.09), ("wl1", 0.04))])
+def test_highest_over_sae_and_precharge_in_either_order(first, second):
+    found, _ = build()
+    linger(found, first[0], SAE_LATE[0], first[1])
+    linger(found, second[0], PRE_B_FALLS[1], second[1])
+    assert column.word_line_figures(found, READS, VDD)[0] == pytest.approx(0.09, abs=1e-3)
 
 
 def test_first_capture_left_out():
     found, _ = build()
     linger(found, "wl3", CAPTURES[0], 0.3)
     linger(found, "wl4", CAPTURES[1], 0.02)
-    assert column.word_line_figures(found, READS)[0] == pytest.approx(0.02, abs=1e-3)
+    assert column.word_line_figures(found, READS, VDD)[0] == pytest.approx(0.02, abs=1e-3)
 
 
 def test_missing_word_line():
     found, _ = build()
     del found["wwl7"]
     with pytest.raises(ValueError, match="wwl7"):
-        column.word_line_figures(found, READS)
+        column.word_line_figures(found, READS, VDD)
+
+
+def test_missing_precharge(tmp_path):
+    found, _ = build()
+    del found["pre_b"]
+    with pytest.raises(ValueError, match="pre_b"):
+        column.word_line_figures(column.waves(wave_file(tmp_path / "w.txt", found)), READS, VDD)
+
+
+def test_precharge_that_never_opens():
+    found, _ = build()
+    found["pre_b"] = np.where(found["time"] > CAPTURES[2], VDD, found["pre_b"])
+    with pytest.raises(ValueError, match="PRE_B never fell"):
+        column.word_line_figures(found, READS, VDD)
 
 
 # ------------------------------------------------------------------------------
