@@ -63,9 +63,20 @@ XPWB WWLB WWL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=
 XNWB WWLB WWL VSS WWL sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ DT 16/0.35: 150 fF n-well at 10 % 4.2 ns after WWL at 50 % at ss (6.4 ns at 8/0.35); 4/0.35 with its body at VSS gave a 49.7 ns write
 DNWB WWL VDD patchwell_pw2dn area=20 pj=18                                                          $ p-well under XNWB, 4 x 5 um, to the deep n-well
 
-* Body feed of XNP, and the n-well of XPS
+* Body feed of XNP
 Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
-DN0W         VSS N0   patchwell_pd2nw area=21 pj=28                                                 $ n-well of XPS, 12.4 x 1.7 um
+
+* Wells to substrate
+* The decoder is not drawn, so areas are estimates for a row at the cell's
+* 12.985 um pitch. The GB n-well holds XPW and XPWW as four fingers each
+* with its tap, and lies 4.5 um from the deep n-well. The VDD n-well of the
+* NAND4, XPK and XPWB is a stripe 4 um wide along the decoder, and each row
+* takes 13 um of it. One deep n-well a row holds the p-wells of XNP and XNWB.
+* GB dips to -0.33 V when the rail falls, which forward-biases its junction.
+DGBW         VSS GB   patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
+DN0W         VSS N0   patchwell_pd2nw area=21  pj=28                                                $ n-well of XPS, 12.4 x 1.7 um
+DVDDW        VSS VDD  patchwell_pd2nw area=52  pj=26                                                $ VDD n-well, 4 x 13 um
+DDNW         VSS VDD  patchwell_ps2dn area=120 pj=44                                                $ deep n-well, 10 x 12 um
 
 * Vertical bipolars
 * Cards per um2 of emitter as in sense_amp.sp, areas from the as and ad
