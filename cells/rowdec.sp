@@ -50,11 +50,15 @@ DSEL SELW VDD patchwell_pw2dn area=32 pj=24                                     
 XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: returns GB to VDD after the access, on in hold
 
 * Word-line drivers on the WLEN and WWLEN rails
+* XNWC and XNWR clear the word lines as soon as the enable complements rise.
+* The falling rail pulls GB to about -0.3 V, and XPK brings it back to VDD
+* only some 20 ns later, so XNW alone left WL at 0.19 V 5 ns after SAE at ss.
 XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 240 fF word line at 90 % 6.2 ns after h1 at ss with lumped rows, 7.4 ns at 16/0.35; own source in this row's GB n-well
-XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: takes WL the last 0.2 V after the rail, which the PMOS can't
+XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: holds WL of the other rows during an access; at 2/0.35 the power bench at tt did not end in 20 minutes
+XNWC WL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: WL under 2 mV 5 ns after SAE at ss (column bench), for 0.15 uW more on the 1.8 V cells at tt
 XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58      $ DT 20/0.35: WWL of 16 cells is about 290 fF; own source in this row's GB n-well
 XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58       $ 6/0.35: as XNW
-XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: holds WWL during reads
+XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write and holds it during reads
 
 * Row n-well
 * XNWB is a DTMOS in the row's WWL p-well, as MN1 to MN4 of the cell. WWL

@@ -159,6 +159,20 @@ the one that stands in the netlists.
      - The metal-1 end of the QMID jumper covered its contact by 0.03 um too
        little
      - Jumper extended by 0.03 um past the contact
+   * - rowdec
+     - WL stayed at 0.15 to 0.2 V for 22 to 52 ns after SAE, and at 0.12 V
+       when precharge opened after a write (ss and sf, 0 C). With the well
+       junctions added it was 0.19 V at SAE plus 5 ns at ss
+     - The falling rail pulls GB to -0.28 V, which returns to VDD through
+       the 4/0.35 XPK, so XNW turns on about 20 ns after the phase ends
+     - A 0.42/0.15 NMOS on each WL with WLENB on its gate, as XNWR on WWL
+       (1.2 mV at SAE plus 5 ns at ss, extracted tile)
+   * - rowdec
+     - With XNW and XNWW cut to 1/0.35 or 2/0.35 to pay for the WL clear,
+       the power bench at tt did not end in 20 minutes, where it took 201 s
+       at 6/0.35
+     - Not found. The column bench ran in its usual time with either size
+     - XNW and XNWW stay at 6/0.35, and the macro draws 11.999 uW at tt
 
 2. Benches and logic
 ====================
@@ -259,3 +273,9 @@ circuits.
        hold their value through a feedback multiplexer
      - Not fixed in this release: the clock must be stopped while the macro
        idles. Clock gating is left to a later release
+   * - column
+     - ``word_line_left`` read 0 mV while WL sat at 0.15 V after each read
+     - The word lines were sampled only at the next capture edge, by which
+       time they had gone
+     - Samples at SAE plus 5 ns of each read and at each fall of PRE_B as
+       well
