@@ -76,7 +76,7 @@ Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                 
 * with its tap, and lies 4.5 um from the deep n-well. The VDD n-well of the
 * NAND4, XPK and XPWB is a stripe 4 um wide along the decoder, and each row
 * takes 13 um of it. One deep n-well a row holds the p-wells of XNP and XNWB.
-* GB dips to -0.33 V when the rail falls, which forward-biases its junction.
+* GB dips to about -0.3 V when the rail falls, which forward-biases its junction.
 DGBW         VSS GB   patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
 DN0W         VSS N0   patchwell_pd2nw area=21  pj=28                                                $ n-well of XPS, 12.4 x 1.7 um
 DVDDW        VSS VDD  patchwell_pd2nw area=52  pj=26                                                $ VDD n-well, 4 x 13 um
