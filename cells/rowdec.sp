@@ -50,11 +50,15 @@ DSEL SELW VDD patchwell_pw2dn area=32 pj=24                                     
 XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: returns GB to VDD after the access, on in hold
 
 * Word-line drivers on the WLEN and WWLEN rails
+* XNWC and XNWR clear the word lines as soon as the enable complements rise.
+* The falling rail pulls GB to about -0.3 V, and XPK brings it back to VDD
+* only some 20 ns later, so XNW alone left WL at 0.19 V 5 ns after SAE at ss.
 XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 240 fF word line at 90 % 6.2 ns after h1 at ss with lumped rows, 7.4 ns at 16/0.35; own source in this row's GB n-well
-XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: takes WL the last 0.2 V after the rail, which the PMOS can't
+XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: holds WL of the other rows during an access; at 2/0.35 the power bench at tt did not end in 20 minutes
+XNWC WL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: WL under 2 mV 5 ns after SAE at ss (column bench), for 0.15 uW more on the 1.8 V cells at tt
 XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58      $ DT 20/0.35: WWL of 16 cells is about 290 fF; own source in this row's GB n-well
 XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58       $ 6/0.35: as XNW
-XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: holds WWL during reads
+XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write and holds it during reads
 
 * Row n-well
 * XNWB is a DTMOS in the row's WWL p-well, as MN1 to MN4 of the cell. WWL
@@ -63,9 +67,20 @@ XPWB WWLB WWL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=
 XNWB WWLB WWL VSS WWL sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ DT 16/0.35: 150 fF n-well at 10 % 4.2 ns after WWL at 50 % at ss (6.4 ns at 8/0.35); 4/0.35 with its body at VSS gave a 49.7 ns write
 DNWB WWL VDD patchwell_pw2dn area=20 pj=18                                                          $ p-well under XNWB, 4 x 5 um, to the deep n-well
 
-* Body feed of XNP, and the n-well of XPS
+* Body feed of XNP
 Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                                     $ 44 kOhm
-DN0W         VSS N0   patchwell_pd2nw area=21 pj=28                                                 $ n-well of XPS, 12.4 x 1.7 um
+
+* Wells to substrate
+* The decoder is not drawn, so areas are estimates for a row at the cell's
+* 12.985 um pitch. The GB n-well holds XPW and XPWW as four fingers each
+* with its tap, and lies 4.5 um from the deep n-well. The VDD n-well of the
+* NAND4, XPK and XPWB is a stripe 4 um wide along the decoder, and each row
+* takes 13 um of it. One deep n-well a row holds the p-wells of XNP and XNWB.
+* GB dips to about -0.3 V when the rail falls, which forward-biases its junction.
+DGBW         VSS GB   patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
+DN0W         VSS N0   patchwell_pd2nw area=21  pj=28                                                $ n-well of XPS, 12.4 x 1.7 um
+DVDDW        VSS VDD  patchwell_pd2nw area=52  pj=26                                                $ VDD n-well, 4 x 13 um
+DDNW         VSS VDD  patchwell_ps2dn area=120 pj=44                                                $ deep n-well, 10 x 12 um
 
 * Vertical bipolars
 * Cards per um2 of emitter as in sense_amp.sp, areas from the as and ad

@@ -2,7 +2,8 @@
 .. failures.rst    design failures met on the way, with cause and fix
 .. ----------------------------------------------------------------------------
 
-===========================patchwell-sram design failures
+==================================
+patchwell-sram design failures
 ==================================
 
 1. Circuits
@@ -175,7 +176,6 @@ the one that stands in the netlists.
      - Inner-node wire in cell10t, a wire view of the tile for schematic runs,
        and tile junction cards of the kit's less Magic's 120 aF/um2; 26.9 ns
        on the wire view against 26.0 ns extracted
-=======
    * - cell10t
      - With the bodies held to the models' range (0.3 V NMOS, 0.1 V PMOS)
        the write takes 51.4 ns at ss and 42.4 ns at fs, 0 C, against 30 ns
@@ -186,6 +186,20 @@ the one that stands in the netlists.
      - Not fixed. A 0.42/0.35 pull-up with wider MN3 to MN6 and a stronger
        driver meets 30 ns, but leaves 31 to 41 mV of hold SNM at fs and adds
        0.9 to 1.9 uW at tt (doc/records/write_body_limit.txt)
+   * - rowdec
+     - WL stayed at 0.15 to 0.2 V for 22 to 52 ns after SAE, and at 0.12 V
+       when precharge opened after a write (ss and sf, 0 C). With the well
+       junctions added it was 0.19 V at SAE plus 5 ns at ss
+     - The falling rail pulls GB to -0.28 V, which returns to VDD through
+       the 4/0.35 XPK, so XNW turns on about 20 ns after the phase ends
+     - A 0.42/0.15 NMOS on each WL with WLENB on its gate, as XNWR on WWL
+       (1.2 mV at SAE plus 5 ns at ss, extracted tile)
+   * - rowdec
+     - With XNW and XNWW cut to 1/0.35 or 2/0.35 to pay for the WL clear,
+       the power bench at tt did not end in 20 minutes, where it took 201 s
+       at 6/0.35
+     - Not found. The column bench ran in its usual time with either size
+     - XNW and XNWW stay at 6/0.35, and the macro draws 11.999 uW at tt
 
 2. Benches and logic
 ====================
@@ -286,3 +300,9 @@ circuits.
        hold their value through a feedback multiplexer
      - Not fixed in this release: the clock must be stopped while the macro
        idles. Clock gating is left to a later release
+   * - column
+     - ``word_line_left`` read 0 mV while WL sat at 0.15 V after each read
+     - The word lines were sampled only at the next capture edge, by which
+       time they had gone
+     - Samples at SAE plus 5 ns of each read and at each fall of PRE_B as
+       well
