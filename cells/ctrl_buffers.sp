@@ -38,7 +38,7 @@ XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 * current.
 
 .subckt ctrl_buffers_rail IN INB OUT VDD VSS
-XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ 8/0.15: rail of the selected row's drivers, WLEN at 50 % 0.1 ns after its input at ss; 0.35 mA at ff
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: WL at 90 % 8.9 ns after h1 at ss (column bench), 0.18 uW under 8/0.15 at tt (power bench)
 XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: 1.8 V gate; the old LVT pull-down with a VDD gate needed 48/0.35
 .ends ctrl_buffers_rail
 

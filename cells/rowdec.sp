@@ -77,7 +77,10 @@ Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                 
 * NAND4, XPK and XPWB is a stripe 4 um wide along the decoder, and each row
 * takes 13 um of it. One deep n-well a row holds the p-wells of XNP and XNWB.
 * GB dips to about -0.3 V when the rail falls, which forward-biases its junction.
-DGBW         VSS GB   patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
+* The junction sits behind the n-well's own resistance: without it the
+* transient stopped at fs, 0 C (timestep too small at the end of a write).
+DGBW         VSS GBW  patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
+RGBW         GBW GB   rnwell l=5.5 w=8                                                             $ half the GB n-well's length from its body taps
 DN0W         VSS N0   patchwell_pd2nw area=21  pj=28                                                $ n-well of XPS, 12.4 x 1.7 um
 DVDDW        VSS VDD  patchwell_pd2nw area=52  pj=26                                                $ VDD n-well, 4 x 13 um
 DDNW         VSS VDD  patchwell_ps2dn area=120 pj=44                                                $ deep n-well, 10 x 12 um
