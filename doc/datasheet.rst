@@ -173,25 +173,25 @@ and 0.55 V.
 The read of row 1 below comes from the column bench at ss, 0 C and 0.55 V,
 in which rows 0 to 3 of columns 12 to 15 are the extracted tile. BLB12
 discharges through the cell from WL at h1 until SAE at h3, and Q12 crosses
-VDD/2 53.8 ns after the capture edge.
+VDD/2 53.9 ns after the capture edge.
 
 .. image:: plot_read_ss.png
 
 The write of row 1 from the same run is shown below. WWL and WL rise after
 h1, the write driver holds BLB12 low, and the cell's low node reaches 90 % of
-VDD 26.1 ns after WWL.
+VDD 25.4 ns after WWL.
 
 .. image:: plot_write_ss.png
 
-Note that WL and WWL fall to about 0.15 V when their rails drop and reach 0 V
-only some tens of nanoseconds later (design review finding D3). They are
-below 10 mV at the next capture at every slow-PMOS corner run.
+At the end of each phase WL and WWL are cleared by an NMOS with the 1.8 V
+complement of their rail's enable on its gate, so they are below 2 mV at SAE
+plus 5 ns and at each precharge opening (design review finding E6).
 
 4. Electrical characteristics
 =============================
 
 Every figure below comes from ``signoff run signoff/sram.toml`` or
-``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit b76c820 on a clean
+``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit e39794c on a clean
 clone, unless its row names another run. The corners are tt (0.60 V, 27 C),
 ss (0.55 V, 0 C), ff (0.65 V, 70 C), sf (fast NMOS, slow PMOS, 0.55 V, 70 C)
 and fs (slow NMOS, fast PMOS, 0.55 V, 0 C). The source says whether a figure
@@ -228,14 +228,14 @@ The rows of the specification are listed in this table.
    * - ``read_access``
      - Clock edge to valid Q
      - 60 ns max
-     - 53.8 ns
+     - 53.9 ns
      - ss
      - extracted tile
      - ``column``
    * - ``write_time``
      - WWL at VDD/2 to the low node at 0.9 VDD
      - 30 ns max
-     - 26.1 ns
+     - 25.4 ns
      - ss
      - extracted tile
      - ``column``
@@ -263,14 +263,14 @@ The rows of the specification are listed in this table.
    * - ``power``
      - Alternating reads and writes at 5 MHz, VDD plus the 1.8 V output cells
      - 12 uW max
-     - 11.81 uW
+     - 11.86 uW
      - tt
      - schematic
      - ``power``
    * - ``model_read``
      - Model read access against the transistors
      - 15 % max
-     - 0.98 % at most (sf); 0.40 to 0.98 % at the five corners
+     - 0.99 % at most (sf); 0.54 to 0.99 % at the five corners
      - every corner
      - model against extracted tile
      - ``model``
@@ -338,12 +338,20 @@ The design adds the rows below to the specification's.
      - Source
      - Bench
    * - ``read_split``
-     - Bitline split after 18 ns on 40 fF, mean less 3 sigma of 50 samples
+     - Bitline split after 18 ns on the column's load, mean less 3 sigma of
+       50 samples
      - 50 mV min
-     - 210.5 mV (ss), 118.5 mV (fs)
+     - 159.1 mV (ss), 79.2 mV (fs)
      - ss fs
      - schematic
      - ``iread``
+   * - ``read_split_column``
+     - Least split toward the stored bit at SAE in the column bench
+     - 72 mV min
+     - 204.6 mV (ss), 121.3 mV (fs)
+     - ss fs
+     - extracted tile
+     - ``column``
    * - ``hold_data``
      - Cells lost in the hold run
      - 0
@@ -372,17 +380,33 @@ The design adds the rows below to the specification's.
      - ff, 0 C
      - extracted tile
      - ``column``
+   * - ``write_time_cold_sf``
+     - Write time at sf, 0 C
+     - 30 ns max
+     - 28.7 ns
+     - sf, 0 C
+     - extracted tile
+     - ``column``
+   * - ``write_time_body_limited``
+     - Write time with forward body bias held to 0.3 V (NMOS) and 0.1 V
+       (PMOS), on the pending list (section 7)
+     - 30 ns max
+     - missed: 58.1 ns (ss), 68.2 ns (fs)
+     - ss fs
+     - schematic
+     - ``limited``
    * - ``word_line_left``
-     - Highest WL or WWL at the next capture
+     - Highest WL or WWL at each capture, at SAE plus 5 ns and at each
+       fall of PRE_B
      - 30 mV max
-     - 0 mV
+     - 1.3 mV
      - ss
      - extracted tile
      - ``column``
    * - ``word_line_left_cold_sf``
      - As above at sf, 0 C
      - 30 mV max
-     - 0 mV
+     - 0.8 mV
      - sf, 0 C
      - extracted tile
      - ``column``
@@ -500,43 +524,43 @@ Its agreement at each corner is given in this table (``model`` bench, CI run).
      - Transistor split (mV)
      - Hold, model and transistors (uA)
    * - tt
-     - 43.728
-     - 44.036
-     - 0.700
+     - 43.713
+     - 44.060
+     - 0.788
      - 600 (VDD)
-     - 595.1
-     - 0.008798, 0.008798
+     - 596.0
+     - 0.008828, 0.008829
    * - ss
-     - 53.596
-     - 53.811
-     - 0.399
-     - 224.0
-     - 213.4
-     - 0.002875, 0.002875
+     - 53.593
+     - 53.883
+     - 0.538
+     - 210.3
+     - 204.6
+     - 0.002902, 0.002902
    * - ff
-     - 41.011
-     - 41.407
-     - 0.956
+     - 41.002
+     - 41.395
+     - 0.949
      - 650 (VDD)
-     - 601.9
-     - 0.765176, 0.765183
+     - 603.2
+     - 0.765421, 0.765428
    * - sf
-     - 44.745
-     - 45.188
-     - 0.981
+     - 44.728
+     - 45.174
+     - 0.988
      - 550 (VDD)
-     - 533.6
-     - 0.038845, 0.038846
+     - 534.3
+     - 0.039050, 0.039051
    * - fs
-     - 53.201
-     - 53.505
-     - 0.568
-     - 153.5
-     - 124.8
-     - 0.096900, 0.096900
+     - 53.210
+     - 53.554
+     - 0.643
+     - 138.9
+     - 121.3
+     - 0.096927, 0.096927
 
 The read access of the model differs from the transistors' by less than
-1 %. The model's split reads high at fs (153 against 125 mV), because its
+1 %. The model's split reads high at fs (139 against 121 mV), because its
 read current is taken from the schematic cell while the reference reads the
 extracted tile. The amplifier's delay hardly depends on the split
 (:math:`\tau` of 0.12 to 0.34 ns), so the error does not reach the access
@@ -596,7 +620,7 @@ stopped and with it running.
      - Sequencer, VDIG
    * - Accesses at 5 MHz, tt
      - 10.18 uW
-     - 1.64 uW
+     - 1.68 uW
      - 135.4 uW (117.6 uW with gate-level activity)
    * - Idle, clock running, CS low, tt
      - hold figure below
@@ -644,12 +668,50 @@ pull-down and pull-up devices of that row see a forward body bias of 0.55 to
 the write (write time, write margin) and the forward well currents in the
 power figure rest on extrapolated models.
 
-A what-if run (``tests/whatif/forward_bias_limit.patch``, schematic) limits
-every forward-biased body to 0.3 V. At ss a write then takes 48.4 ns against
-21.9 ns with the models' bias, and read access is 57.6 ns with no wrong bit.
-At fs and 0 C no write completes. The macro's write margin therefore depends
-on a region of the models that the kit does not cover, and silicon must
-confirm it before the write time is relied on.
+The kit's device documentation (SKY130 PDK, Device details, the 1.8 V NMOS
+and PMOS FETs) gives the models a valid forward body bias of 0.3 V for the
+NMOS and 0.1 V for the PMOS. The ``limited`` bench holds one column whose
+cells, write driver and sense amplifier are copies typed out of the product
+netlists by ``benches/body_limited.py``, with every forward-biased body held
+to those limits. Its row ``write_time_body_limited`` (at most 30 ns at ss and
+at fs, 0 C) is not met and stays on the pending list, as the table below
+shows (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Figure
+     - Corner
+     - Bodies as the models give
+     - Bodies limited
+   * - Write time
+     - ss
+     - 25.4 ns (extracted tile, ``column``)
+     - 58.1 ns (``limited``)
+   * - Write time
+     - fs, 0 C
+     - 18.9 ns (extracted tile, ``column``)
+     - 68.2 ns (``limited``)
+   * - Read access, clock edge to Q
+     - ss
+     - 53.9 ns (extracted tile, ``column``)
+     - 59.0 ns (``limited``)
+   * - Read access, clock edge to Q
+     - fs, 0 C
+     - 53.6 ns (extracted tile, ``column``)
+     - 53.1 ns (``limited``)
+
+The write therefore depends on forward body bias beyond the models' range.
+Within that range the rising storage node climbs on its 0.42/0.75 pull-up
+alone, and at fs the write stack pulls the high node down slowly against it.
+Three sizings that met 30 ns on the limited bench cost 31 to 41 mV of hold
+noise margin at fs or 0.9 to 1.9 uW at tt (``doc/records/write_body_limit.txt``),
+so the netlists keep the signed-off sizes. The read also depends on it,
+because the amplifier's latch resolves on its forward-biased p-well: with the
+bodies limited a read at ss takes 59.0 ns against 60 ns, leaving no room for
+an output stage. Silicon must confirm both before the write time and the read
+access are relied on.
 
 The forward junctions also carry current. At ff, 70 C and 0.65 V a written
 row draws 46.9 uA into its WWL p-wells, 41.2 uA into its WL p-wells and
@@ -660,7 +722,7 @@ schematic). The unselected row beside it draws at most 18 nA.
 ==========================
 
 The 4 x 4 tile drawn by ``layout/tile4x4.py`` is shown below
-(``make layout-png``). It passes DRC and LVS (160 devices, 22 ports) and
+(``make layout-png``). It passes DRC and LVS (162 devices, 22 ports) and
 measures 17.95 x 53.89 um, with the cell at 3.10 x 12.985 um.
 
 .. image:: tile4x4.png
@@ -705,15 +767,13 @@ The macro as it stands has the limitations below. Each is written down
 with the run that shows it.
 
 * The write rests on forward body bias of 0.55 to 0.65 V, beyond the 0.3 V
-  to which the kit's MOS models are fitted (section 7). With the bias
-  limited to 0.3 V, no write completes at fs and 0 C.
+  (NMOS) and 0.1 V (PMOS) within which the kit's MOS models are valid
+  (section 7). With the bodies held to those limits a write takes 58.1 ns at
+  ss and 68.2 ns at fs, 0 C, against 30 ns, and a read at ss 59.0 ns.
 * The sense amplifier's offset sigma is 13.1 to 15.1 mV at five crossings
   with fast NMOS outside the sign-off corners, against the specification's
   12 mV at typical. The split at those crossings is above 540 mV, so no read
   fails there (design review finding R3, crossings document).
-* WL and WWL fall to about 0.15 V when their rails drop and reach 0 V some
-  tens of nanoseconds later. They are below 10 mV at the next capture at
-  every corner run (finding D3, rows ``word_line_left``).
 * The sequencer's clock costs 93.7 uW while the macro idles with the clock
   running, and 135 uW during accesses at 5 MHz, against 11.8 uW for the
   macro. The sequencer has no clock gating, so the clock must be stopped

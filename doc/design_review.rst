@@ -60,7 +60,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Transistor-only ``cell10t`` and ``tile4x4``, with ``cell10t_wells``
        and ``tile4x4_wells`` beside them in every bench
      - ``tests/test_wells_views.py``; tile DRC and LVS
-     - Views separate and the test passes. The drawn tile has no DRC error and matches in LVS (*CI*), and its wells view carries no area capacitance, which the extraction holds
+     - Views separate and the test passes. The drawn tile has no DRC error and matches in LVS (*CI*), and its wells view carries the kit's junction capacitance less the well capacitance that the extraction holds (finding E12)
    * - R6
      - DTMOS and swapped bodies run 0.55 to 0.65 V of forward bias, beyond the
        models' fitted 0.3 V
@@ -179,7 +179,9 @@ release (section 5 of the README); the others name their ``signoff sim`` run.
      - Figure ``wl_left_mv`` of ``column`` (highest WL or WWL at each capture
        after the first), own rows ``word_line_left`` at ss and
        ``word_line_left_cold_sf`` at sf, 0 C
-     - Met, 0 mV at ss and at sf, 0 C (*CI*), and at sf, 70 C
+     - Superseded by finding E6: sampled only at the captures, the rows
+       missed the lines that linger after SAE and after a write. The lines
+       are now cleared and sampled at SAE plus 5 ns and at PRE_B as well
    * - D4
      - The 1.8 V lines deliver energy into the macro that ``power_uw`` left
        out
@@ -292,3 +294,121 @@ severity, fix, the test or run that covers it and its state.
      - ``model`` figure ``split_min_mv``
      - Stands, stated in the datasheet's limitations
 
+
+4. Findings on the signed-off release
+=====================================
+
+The release that ended both configurations in SIGNOFF PASS was read again,
+block by block, with runs of patched copies where a finding needed one. The
+findings on the core (cell, tile, row decoder and column bench) are listed
+here with their failing case, severity, fix, the test or run that covers it
+and its state. Findings on the IP's power, the output level, the routed
+timing and the model are answered in later releases and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - E4
+     - No device of the tile had a terminal on the deep n-well or its ring,
+       so a copy of the layout whose ring taps reached no metal passed DRC
+       and LVS (160 devices, 22 ports)
+     - serious
+     - A 0.60/0.50 decoupling PMOS in each deep n-well ring, body on the
+       ring, source and drain on VDD and gate on VSS, in the layout and in
+       the typed-out tile and array
+     - ``lvs`` in ``signoff/tile.toml``; planted fault
+       ``tests/faults/ring_straps_lifted.patch``
+     - Fixed. LVS matches 162 devices and 22 ports; the fault is caught by
+       LVS (*CI*). A copy with the ring taps strapped to VSS also fails LVS
+       (run by hand, not committed)
+   * - E5
+     - The offset bench drives both bitlines through 10 kohm about VDD,
+       while in the column both float at SAE
+     - minor after a run
+     - None. With both bitlines floating the sigma was lower (9.60 against
+       11.09 mV over the same 40 samples), so the row is not flattered
+     - None needed
+     - Checked, no change
+   * - E6
+     - The decoder's GB n-well swung to -0.33 V with no junction to the
+       substrate in the schematic, the deep n-well under the decoder had no
+       junction either, and WL sat at 0.15 to 0.2 V for 22 to 52 ns after
+       SAE, where ``word_line_left`` never looked
+     - serious
+     - Well-to-substrate junctions in the decoder's schematic (the GB n-well
+       behind its own n-well resistance, the VDD n-well, the deep n-well),
+       and a 0.42/0.15 NMOS on each WL with the 1.8 V WLENB on its gate, as
+       XNWR already clears WWL. The word-line rail followers went from
+       8/0.15 to 4/0.15 to pay for the clear's gate load at tt
+     - ``word_line_left`` (ss) and ``word_line_left_cold_sf`` (sf, 0 C) on
+       ``column``, sampled at each capture, at SAE plus 5 ns and at the fall
+       of PRE_B
+     - Fixed: GB now dips to about -0.27 V into its junction, and the
+       highest word line at any sample point is 1.3 mV at ss and 0.8 mV at sf,
+       0 C (*CI*), against 153 and 169 mV before the clear
+   * - E7
+     - The write rests on forward body bias beyond the 0.3 V (NMOS) and
+       0.1 V (PMOS) for which the kit's models are valid
+     - serious
+     - Three sizings of the cell, write driver and precharge were tried
+       (``doc/records/write_body_limit.txt``). Each met 30 ns on the limited
+       bench and broke the hold SNM at fs (31 to 41 mV without mismatch) or
+       the power row (12.75 to 13.66 uW), so the netlists are unchanged
+     - ``write_time_body_limited`` on the ``limited`` bench at ss and fs,
+       0 C
+     - Pending with its best figure, 58.1 ns at ss and 68.2 ns at fs (*CI*);
+       the dependence is stated in the datasheet
+   * - F4
+     - The body-bias limit was applied to the write and not to the read,
+       whose amplifier latch also leans on forward bias
+     - serious
+     - Read access recorded on the same limited bench, with the amplifier's
+       wells limited too
+     - ``limited`` figure ``t_read_ns`` at ss and fs (a record, no row)
+     - Recorded: 59.0 ns at ss and 53.1 ns at fs (*CI*), stated in the
+       datasheet
+   * - E12
+     - The wells view of the extracted tile carried Magic's 120 aF/um2 of
+       p-well capacitance and the schematic cells the junction card's
+       382 aF/um2; the storage nodes' 2.7 fF of wire existed only in the
+       drawn cells; ``benches/tile.sp`` left WL4 to WL15 unloaded; the
+       layout's DEEP_WELL and HEIGHT were typed in
+     - minor
+     - Tile junction cards of the kit's capacitance less Magic's, so both
+       views carry the kit's total; the inner nodes' extracted wire in
+       ``cell10t`` (left out of the LVS view) and a wire view of the tile for
+       schematic runs; line wire per cell recomputed from 8 x 4, 4 x 8 and
+       4 x 4 extractions (BL 1.47, WL 0.80, WWL 0.47, WWLB 0.43 fF); the
+       tile bench loaded on every row; DEEP_WELL and HEIGHT derived from the
+       named well rules
+     - ``column`` at ss on the schematic wire view and on the extracted
+       tile
+     - Fixed: write 26.4 ns on the schematic wire view against 25.4 ns
+       extracted, 3.9 % apart (``signoff sim signoff/sram.toml column
+       --corner ss``, with and without ``--schematic``, commit e39794c)
+   * - E13
+     - Read access hardly depends on the layout because SAE sits in a fixed
+       slot, and ``iread`` used 40 fF where the column has about 48 to
+       50 fF
+     - minor
+     - ``iread`` holds the column's own load (16 cells, precharge, write
+       driver, amplifier and wire); the split at SAE of the column bench
+       is an own row, at least 72 mV
+     - ``read_split`` (``iread``, 50 samples) and ``read_split_column``
+       (``column``), both at ss and fs
+     - Met: ``read_split`` 159.1 mV at ss and 79.2 mV at fs; ``read_split_column`` 204.6 mV at ss
+       and 121.3 mV at fs (*CI*)
+   * - E14
+     - The write is slowest at slow PMOS and cold, 29.0 ns on the extracted
+       tile at sf, 0 C, where no row looked
+     - serious for the margin
+     - An own row; the write path is unchanged, for the reason given at E7
+     - ``write_time_cold_sf`` on ``column`` at sf, 0 C
+     - Met: 28.7 ns (*CI*)

@@ -199,7 +199,23 @@ the one that stands in the netlists.
        the power bench at tt did not end in 20 minutes, where it took 201 s
        at 6/0.35
      - Not found. The column bench ran in its usual time with either size
-     - XNW and XNWW stay at 6/0.35, and the macro draws 11.999 uW at tt
+     - XNW and XNWW stay at 6/0.35, and the macro drew 11.999 uW at tt
+       before the rail followers were cut (below)
+   * - rowdec
+     - With the GB junction in place the column bench stopped at fs, 0 C
+       (timestep too small at 214 ns, at the end of the first write)
+     - GB dips to about -0.3 V when the rail falls, and the junction went
+       straight onto GB with no resistance, so its forward current turned on
+       within a step
+     - The junction sits behind the GB n-well's own resistance (rnwell,
+       5.5 um by 8 um); the column bench then runs at every corner
+   * - ctrl_buffers
+     - Power at tt 12.046 uW against 12 uW once the cells carried their
+       inner-node wire and every WL had its clear
+     - The clear's gates on WLENB add about 0.15 uW on the 1.8 V cells, the
+       wire about 0.07 uW on VDD
+     - Word-line rail followers cut from 8/0.15 to 4/0.15: 11.861 uW at tt,
+       with WL at 90 % 8.9 ns after h1 at ss against 7.9 ns
 
 2. Benches and logic
 ====================

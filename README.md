@@ -57,20 +57,22 @@ Every row of the specification is listed below with its limit, the figure
 measured, the corner and where the figure comes from. The figures come from
 `signoff run signoff/sram.toml` in the run of `.ci/run` on a clean clone of
 section 5, in which the column bench simulated the extracted tile and every
-other block its schematic. Both configurations ended in SIGNOFF PASS, and
-`signoff/pending` is empty.
+other block its schematic. The tile's configuration ended in SIGNOFF PASS.
+The sram configuration ended in SIGNOFF OPEN, because its own row
+`write_time_body_limited` is missed and stands on `signoff/pending` after
+three recorded attempts (section 4); every other row is met.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | pattern_typical, bit errors | 0 | 0 | tt | schematic | `macro` |
 | pattern, bit errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | schematic | `macro` |
-| read_access | at most 60 ns | 53.8 ns, split 213 mV at SAE | ss | extracted tile | `column` |
-| write_time | at most 30 ns | 26.1 ns | ss | extracted tile | `column` |
+| read_access | at most 60 ns | 53.9 ns, split 205 mV at SAE | ss | extracted tile | `column` |
+| write_time | at most 30 ns | 25.4 ns | ss | extracted tile | `column` |
 | hold_current | at most 3 uA | 0.77 uA | ff | schematic | `hold` |
 | hold_snm, least of 50 samples | at least 50 mV | 101.2 mV (fs) | every corner, 0.55 V | schematic | `snm` |
 | sa_offset, sigma of 40 samples | at most 12 mV | 11.1 mV | tt | schematic | `sa` |
-| power | at most 12 uW | 11.81 uW | tt | schematic | `power` |
-| model_read | at most 15 % | 0.40 to 0.98 %, worst 0.98 % at sf | every corner | model against extracted tile | `model` |
+| power | at most 12 uW | 11.86 uW | tt | schematic | `power` |
+| model_read | at most 15 % | 0.54 to 0.99 %, worst 0.99 % at sf | every corner | model against extracted tile | `model` |
 | seq_bench, failures | 0 | 0 of 68218 checks | once | logic in Icarus | `seq` |
 | seq_reset, unknown outputs | 0 | 0 of 5040 samples | once | logic in Icarus | `seq` |
 | flow_violations | 0 | 0 | once | routed sequencer | `flow` |
@@ -80,7 +82,7 @@ other block its schematic. Both configurations ended in SIGNOFF PASS, and
 
 The power figure is the VDD rail plus the 1.8 V supply of the `inv_1` cells
 that drive the macro's 1.8 V lines, whose own switching is counted against
-the macro: 10.18 uW on VDD and 1.64 uW on the 1.8 V cells at tt. The hold bench prints the 1.8 V cells' current
+the macro: 10.18 uW on VDD and 1.68 uW on the 1.8 V cells at tt. The hold bench prints the 1.8 V cells' current
 beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power comes from
 its flow: 135.4 uW during accesses and 93.7 uW with CS low and the clock running, at tt and 1.8 V. Its clock costs far more than the macro, so it must be
 stopped while the macro idles (datasheet, sections 6 and 9).
@@ -89,13 +91,16 @@ The design adds rows of its own in `signoff/sram.toml`, listed below.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| read_split, mean less three sigma of 50 samples | at least 50 mV | 210.5 mV (ss), 118.5 mV (fs) | ss, fs | schematic | `iread` |
+| read_split, mean less three sigma of 50 samples on the column's load | at least 50 mV | 159.1 mV (ss), 79.2 mV (fs) | ss, fs | schematic | `iread` |
+| read_split_column, least split at SAE in the column bench | at least 72 mV | 204.6 mV (ss), 121.3 mV (fs) | ss, fs | extracted tile | `column` |
 | hold_data, cells lost in the hold run | 0 | 0 | ff | schematic | `hold` |
 | column_read, wrong bits in the column bench | 0 | 0 | ss | extracted tile | `column` |
 | read_access_cold_sf | at most 60 ns | 52.0 ns | sf, 0 C | extracted tile | `column` |
-| column_read_cold_ff, wrong bits | 0 | 0 (read access 41.5 ns) | ff, 0 C | extracted tile | `column` |
-| word_line_left, highest WL or WWL at the next capture | at most 30 mV | 0 mV | ss | extracted tile | `column` |
-| word_line_left_cold_sf | at most 30 mV | 0 mV | sf, 0 C | extracted tile | `column` |
+| write_time_cold_sf | at most 30 ns | 28.7 ns | sf, 0 C | extracted tile | `column` |
+| write_time_body_limited, bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) of forward bias | at most 30 ns | missed: 58.1 ns (ss), 68.2 ns (fs); pending | ss, fs, 0 C | schematic | `limited` |
+| column_read_cold_ff, wrong bits | 0 | 0 (read access 41.6 ns) | ff, 0 C | extracted tile | `column` |
+| word_line_left, highest WL or WWL at each capture, at SAE plus 5 ns and at each fall of PRE_B | at most 30 mV | 1.3 mV | ss | extracted tile | `column` |
+| word_line_left_cold_sf | at most 30 mV | 0.8 mV | sf, 0 C | extracted tile | `column` |
 | latch_drift, Q from its rail through long idles | at most 5 mV | 0.55 mV (fs) | every corner | schematic | `latch` |
 | latch_read, wrong reads | 0 | 0 | every corner | schematic | `latch` |
 
@@ -113,8 +118,8 @@ extracted layout (`signoff run signoff/tile.toml` in the same CI run, SIGNOFF PA
 |---|---|---|---|---|---|
 | tile_pattern, bit errors | 0 | 0 at each corner | every corner | extracted tile | `tile` |
 | DRC, KLayout deck and Magic's full rules | no error | 0 errors | | layout | `drc` |
-| LVS against `cells/tile4x4.sp` | match | match, 160 devices and 22 ports | | layout | `lvs` |
-| planted faults | caught | caught (a WL p-well tap strapped to WWL, found by LVS) | | | `faults` |
+| LVS against `cells/tile4x4.sp` | match | match, 162 devices and 22 ports | | layout | `lvs` |
+| planted faults | caught | both caught by LVS: a WL p-well tap strapped to WWL, and the deep n-well rings' taps lifted off their metal | | | `faults` |
 
 ## 3. Layout
 
@@ -126,11 +131,18 @@ each row has its WWL p-well (MN1 to MN4) and its WL p-well (MN5, MN6),
 separated by n-well and each tapped to its own word line in every cell. The
 WWLB n-well of MP1 and MP2 lies 4.5 um from the deep n-well, and MN7 and MN8
 sit on the substrate in that gap. Every device of one kind has one
-orientation, and the two halves of a cell are mirrored. The wire estimates of
-the schematic array and of the cells outside the tile in the column bench
-follow the extracted tile's capacitance per cell (bitline 1.80 fF, WL 1.06 fF,
-WWL 1.09 fF, WWLB 0.73 fF), and the wells view of the extracted tile leaves
-out the well area capacitance that Magic already extracts.
+orientation, and the two halves of a cell are mirrored. Each deep n-well
+ring holds a 0.60/0.50 decoupling PMOS whose body is the ring, so that LVS
+compares the ring's net. The deep n-well and the row height follow from the
+named well rules in the script. The wire estimates of the schematic array and
+of the cells outside the tile in the column bench follow the extracted
+tile's capacitance per cell (bitline 1.47 fF, WL 0.80 fF, WWL 0.47 fF,
+WWLB 0.43 fF), and every schematic cell carries the extracted wire of its
+inner nodes (2.74 fF on Q, 2.73 fF on QB, 1.47 fF on QMID and QBMID). The
+wells views take the kit's junction cards, and the extracted tile's wells
+view takes them less the 120 aF/um2 that Magic already extracts, so both
+carry the kit's capacitance. A schematic run of the column bench takes the
+tile's wire view and writes in 26.4 ns at ss, against 25.4 ns extracted.
 
 ![4 x 4 tile](doc/tile4x4.png)
 
@@ -147,15 +159,24 @@ target named, on the commit that its record names, and its record is under
 | forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 46.9 uA, WL p-wells 41.2 uA, n-well 5.0 uA, decoder PNP 14.9 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 33.4 uA; the unselected row beside it at most 18 nA (schematic) |
 | crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
 | forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
+| write with bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) | `signoff sim signoff/sram.toml limited --corner ss,fs` | write 58.1 ns (ss) and 68.2 ns (fs, 0 C), read access 59.0 and 53.1 ns; three sizings that met 30 ns broke the hold SNM at fs or the power row (`doc/records/write_body_limit.txt`, schematic) |
 
 Two results limit the design as it stands. The sense amplifier's offset sigma
 exceeds 12 mV at five crossings with fast NMOS (up to 15.1 mV at ff with
 high-resistance poly), though the split at those corners is above 540 mV. The
 write rests on the forward body bias that the kit's models extrapolate: with
-every forward-biased body limited to 0.3 V, a write at ss takes 48.4 ns and at
-fs, 0 C no write completes.
+the bodies held to the range where the models are valid, a write takes
+58.1 ns at ss and 68.2 ns at fs, 0 C, so `write_time_body_limited` is not
+met, and a read at ss takes 59.0 ns against 60 ns.
 
 ## 5. CPU time
+
+The figures of section 2 come from the whole of `.ci/run` on a clean clone of
+commit e39794c with an empty HOME, which took 35 minutes (2082 s) of wall
+time on this 8-core machine and exited 0. The spec group of `signoff run
+signoff/sram.toml` took 1660 s and its planted faults 67 s; the spec group of
+`signoff run signoff/tile.toml` took 70 s. The five `macro` corners ran side
+by side and each took about 27 minutes. Earlier runs are listed below.
 
 The whole of `.ci/run` on a clean clone of commit b76c820 with an empty HOME
 took 36 minutes (2180 s) of wall time on this 8-core machine. About 5 minutes
