@@ -124,7 +124,7 @@ build/models/standard_cells.spice: benches/standard_cells.py
 # The 4 x 4 tile is drawn by a gdstk script; sign-off reads the GDS from
 # build/gds. The PNG needs the klayout module, which the kit's Python has.
 
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 
 .PHONY: layout layout-png
 

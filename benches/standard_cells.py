@@ -58,7 +58,9 @@ def main(arguments=None):
     parser.add_argument("--out", default="build/models/standard_cells.spice")
     parser.add_argument("--kit", default=None, help="the kit's spice file, by default under $PDK_ROOT")
     options = parser.parse_args(arguments)
-    kit = Path(options.kit) if options.kit else Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_FILE)
+    if not options.kit and not os.environ.get("PDK_ROOT"):
+        raise SystemExit("standard_cells: PDK_ROOT is not set and no --kit is given")
+    kit = Path(options.kit) if options.kit else Path(os.environ["PDK_ROOT"], KIT_FILE)
     text = kit.read_text()
     cells = [subcircuit(text, name) for name in CELLS]
     out = Path(options.out)

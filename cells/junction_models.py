@@ -62,7 +62,9 @@ def main():
     parser = argparse.ArgumentParser(description="Type out the project's well junction cards from the kit's.")
     parser.add_argument("--out", default="build/models/junctions.spice")
     options = parser.parse_args()
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_FILE)
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("junction_models: PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"], KIT_FILE)
     text = kit.read_text()
     cards = [card(text, junction, tile) for tile in (False, True) for junction in JUNCTIONS]
     out = Path(options.out)

@@ -33,7 +33,10 @@ def main():
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+    if not os.environ.get("PDK_ROOT"):
+        print("plot_tile: PDK_ROOT is not set, so the kit's layer colours can't be found", file=sys.stderr)
+        return 1
+    properties = os.path.join(os.environ["PDK_ROOT"],
                               "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.isfile(properties):
         view.load_layer_props(properties)

@@ -14,7 +14,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 
 
 def model_line(corner):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set, so the kit's model library can't be found")
     library = Path(root, KIT_LIBRARY)
     if not library.exists():
         raise FileNotFoundError(f"no model library at {library}")

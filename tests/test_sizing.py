@@ -106,3 +106,10 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(FileNotFoundError):
         ngspice.model_line("tt")
+
+
+def test_an_unset_kit_fails(monkeypatch):
+    from sizing import ngspice
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FileNotFoundError):
+        ngspice.model_line("tt")
