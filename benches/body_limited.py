@@ -12,6 +12,9 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
+sys.path.insert(0, os.path.join(ROOT, "cells"))
+from gen_array import NetlistError, logical_lines  # noqa: E402
+
 # The kit's device documentation gives the 1.8 V FETs a valid forward body
 # bias of 0.3 V (NMOS) and 0.1 V (PMOS). Every body that is not on its rail
 # is taken from a behavioural source that follows the well up to that limit.
@@ -26,29 +29,9 @@ SUFFIX = "_body_limited"
 RULE   = "* " + "-" * 78
 
 
-class NetlistError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Reading a cell
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    """Joins continuation lines and drops comments."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation with nothing before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def read_subckt(text, name):
     body, ports, inside = [], None, False

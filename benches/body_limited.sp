@@ -72,7 +72,7 @@ Qwell_tap_bl VDD well tap_bl write_driver_npn area=2.32
 Qwell_tap_blb VDD well tap_blb write_driver_npn area=2.32
 Qwell_bl VDD well BL write_driver_npn area=1.16
 Qwell_blb VDD well BLB write_driver_npn area=1.16
-.model write_driver_npn npn is = 4.009e-18 bf = 38.69 nf = 1.0394 vaf = 100 ise = 3.296e-16 ne = 1.792 ikf = 8.380e-4 br = 1 nr = 0.8976 ikr = 3.680e-7 xti = 1.0713 eg = 1.188 xtb = 0 tnom = 30
+.model write_driver_npn npn is=4.009e-18 bf=38.69 nf=1.0394 vaf=100 ise=3.296e-16 ne=1.792 ikf=8.380e-4 br=1 nr=0.8976 ikr=3.680e-7 xti=1.0713 eg=1.188 xtb=0 tnom=30
 .ends write_driver_body_limited
 
 .subckt sense_amp_body_limited BL BLB SAE Q VDD VSS
@@ -124,6 +124,6 @@ Qwell_enable VDD well enable_b sense_amp_npn area=0.812
 Qheader_vdd VSS hwell VDD sense_amp_pnp area=1.624
 Qheader_set VSS hwell set_top sense_amp_pnp area=0.812
 Qheader_reset VSS hwell reset_top sense_amp_pnp area=0.812
-.model sense_amp_npn npn is = 4.009e-18 bf = 38.69 nf = 1.0394 vaf = 100 ise = 3.296e-16 ne = 1.792 ikf = 8.380e-4 br = 1 nr = 0.8976 ikr = 3.680e-7 xti = 1.0713 eg = 1.188 xtb = 0 tnom = 30
-.model sense_amp_pnp pnp is = 3.022e-18 bf = 18.41 nf = 1.028 vaf = 152.06 ise = 2.050e-16 ne = 1.6444 ikf = 7.135e-5 br = 0.2675 nr = 1 ikr = 9.283e-4 var = 4.3 xti = 1.1 eg = 1.2 xtb = 2.2132 tnom = 30
+.model sense_amp_npn npn is=4.009e-18 bf=38.69 nf=1.0394 vaf=100 ise=3.296e-16 ne=1.792 ikf=8.380e-4 br=1 nr=0.8976 ikr=3.680e-7 xti=1.0713 eg=1.188 xtb=0 tnom=30
+.model sense_amp_pnp pnp is=3.022e-18 bf=18.41 nf=1.028 vaf=152.06 ise=2.050e-16 ne=1.6444 ikf=7.135e-5 br=0.2675 nr=1 ikr=9.283e-4 var=4.3 xti=1.1 eg=1.2 xtb=2.2132 tnom=30
 .ends sense_amp_body_limited

@@ -5,8 +5,9 @@
 * The cells, write driver and sense amplifier are the copies in
 * body_limited.sp, whose bodies stop 0.3 V (NMOS) and 0.1 V (PMOS) into
 * forward bias. The row and control lines follow the column bench at ss, 0 C
-* (WL at 90 % 8.3 ns and WWL at 90 % 9.9 ns after h1), fed from PWL sources
-* through 1 kOhm. Row 1 is written with a 1 and row 2 with a 0, and both are
+* (WL at 90 % 8.3 ns and WWL at 90 % 9.9 ns after h1, as it gave with the
+* word-line rails on 8/0.15 followers; 8.9 ns for WL on today's 4/0.15), fed
+* from PWL sources through 1 kOhm. The write time is taken from WWL at 50 %. Row 1 is written with a 1 and row 2 with a 0, and both are
 * read back.
 
 .include body_limited.sp

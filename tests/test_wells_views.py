@@ -16,8 +16,8 @@ NETLISTS = ["cells/array16x16.sp", "benches/column.sp", "benches/iread.sp",
 PAIRS = {"cell10t": "cell10t_wells", "tile4x4": "tile4x4_wells"}
 
 
-def instances(text):
-    """(model, nodes) of every X line, with continuations joined and comments dropped."""
+def joined(text):
+    """Netlist lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(" $ ")[0].rstrip()
@@ -27,8 +27,13 @@ def instances(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def instances(text):
+    """(model, nodes) of every X line."""
     found = []
-    for line in lines:
+    for line in joined(text):
         words = [word for word in line.split() if "=" not in word]
         if words and words[0][0] in "xX" and len(words) > 2:
             found.append((words[-1], words[1:-1]))
@@ -92,17 +97,8 @@ def test_every_project_netlist_pairs_its_views(netlist):
 # ------------------------------------------------------------------------------
 
 def elements(text):
-    """Element lines of a netlist, continuations joined, comments and dot lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [" ".join(line.split()) for line in lines if not line.startswith(".")]
+    """Element lines of a netlist, dot lines dropped."""
+    return [" ".join(line.split()) for line in joined(text) if not line.startswith(".")]
 
 
 def split_views(lvs, wire):
