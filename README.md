@@ -176,7 +176,9 @@ commit e39794c with an empty HOME, which took 35 minutes (2082 s) of wall
 time on this 8-core machine and exited 0. The spec group of `signoff run
 signoff/sram.toml` took 1660 s and its planted faults 67 s; the spec group of
 `signoff run signoff/tile.toml` took 70 s. The five `macro` corners ran side
-by side and each took about 27 minutes. Earlier runs are listed below.
+by side and each took about 27 minutes. The same run on commit 79e73b7, which
+changed no netlist, took 2127 s and printed the same figures in both
+configurations. Earlier runs are listed below.
 
 The whole of `.ci/run` on a clean clone of commit b76c820 with an empty HOME
 took 36 minutes (2180 s) of wall time on this 8-core machine. About 5 minutes
