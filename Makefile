@@ -42,7 +42,7 @@ array: build/gen/array16x16.sp
 build/gen/array16x16.sp build/gen/tile4x4.sp build/gen/tile4x4_wire.sp build/gen/tile4x4_wells.sp &: cells/gen_array.py cells/cell10t.sp cells/cell10t_wells.sp
 	$(PYTHON) cells/gen_array.py --out build/gen
 
-STIMULI := macro power hold column tile
+STIMULI := macro power traffic hold column tile
 
 stimulus: $(STIMULI:%=build/gen/stim_%.inc)
 

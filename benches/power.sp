@@ -31,7 +31,7 @@ XSRAM
 + VDD 0
 + sram16x16
 
-.save i(vdd) i(v.xseq.vdig)
+.save i(vdd) i(v.xseq.vdig_address) i(v.xseq.vdig_data) i(v.xseq.vdig_control)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * output loads, one gate and its wire each
@@ -61,13 +61,21 @@ tran 0.1n $&stim_stop 0 2.5n
 let t_from = stim_first + 200n
 let t_to   = stim_first + 1400n
 meas tran supply_avg  avg i(vdd)          from=$&t_from to=$&t_to
-meas tran digital_avg avg i(v.xseq.vdig)  from=$&t_from to=$&t_to
+meas tran address_avg avg i(v.xseq.vdig_address) from=$&t_from to=$&t_to
+meas tran data_avg    avg i(v.xseq.vdig_data)    from=$&t_from to=$&t_to
+meas tran control_avg avg i(v.xseq.vdig_control) from=$&t_from to=$&t_to
 let power_vdd_uw     = -supply_avg * supply * 1e6
-let power_digital_uw = -digital_avg * 1.8 * 1e6
+let power_address_uw = -address_avg * 1.8 * 1e6
+let power_data_uw    = -data_avg * 1.8 * 1e6
+let power_control_uw = -control_avg * 1.8 * 1e6
+let power_digital_uw = power_address_uw + power_data_uw + power_control_uw
 let power_uw         = power_vdd_uw + power_digital_uw
 print power_uw
 print power_vdd_uw
 print power_digital_uw
+print power_address_uw
+print power_data_uw
+print power_control_uw
 wrdata readback.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage totaltime
 quit

@@ -118,63 +118,65 @@ AOUT [Q_A3 Q_A2 Q_A1 Q_A0 Q_D15 Q_D14 Q_D13 Q_D12 Q_D11 Q_D10 Q_D9 Q_D8 Q_D7
 * Output buffers on their own 1.8 V rail
 * ------------------------------------------------------------------------------
 * The sequencer's output cells are the kit's inv_1 at transistor level, fed
-* from their own VDIG so that a bench can count what the 1.8 V lines take.
-* Each line is the inverse of its complement's bridge, so one stage drives
-* it. With buf_1 the 1.8 V rail drew 2.42 uW at tt in the power bench, and
-* inv_1 with the half-size data level-down of ctrl_buffers brought it to
-* 1.64 uW.
+* from their own 1.8 V sources so that a bench can count what the 1.8 V
+* lines take, split into address, data and control lines. Each line is the
+* inverse of its complement's bridge, so one stage drives it. With buf_1 the
+* 1.8 V rail drew 2.42 uW at tt in the power bench, and inv_1 with the
+* half-size data level-down of ctrl_buffers brought it to 1.64 uW.
 
-VDIG VDIG VSS 1.8
+VDIG_ADDRESS VDIG_ADDRESS VSS 1.8
+VDIG_DATA    VDIG_DATA    VSS 1.8
+VDIG_CONTROL VDIG_CONTROL VSS 1.8
 
-XO_A3       O_AB3       VSS VSS VDIG VDIG S_A3        sky130_fd_sc_hd__inv_1
-XO_A2       O_AB2       VSS VSS VDIG VDIG S_A2        sky130_fd_sc_hd__inv_1
-XO_A1       O_AB1       VSS VSS VDIG VDIG S_A1        sky130_fd_sc_hd__inv_1
-XO_A0       O_AB0       VSS VSS VDIG VDIG S_A0        sky130_fd_sc_hd__inv_1
-XO_AB3      O_A3        VSS VSS VDIG VDIG S_AB3       sky130_fd_sc_hd__inv_1
-XO_AB2      O_A2        VSS VSS VDIG VDIG S_AB2       sky130_fd_sc_hd__inv_1
-XO_AB1      O_A1        VSS VSS VDIG VDIG S_AB1       sky130_fd_sc_hd__inv_1
-XO_AB0      O_A0        VSS VSS VDIG VDIG S_AB0       sky130_fd_sc_hd__inv_1
-XO_D15      O_DB15      VSS VSS VDIG VDIG S_D15       sky130_fd_sc_hd__inv_1
-XO_D14      O_DB14      VSS VSS VDIG VDIG S_D14       sky130_fd_sc_hd__inv_1
-XO_D13      O_DB13      VSS VSS VDIG VDIG S_D13       sky130_fd_sc_hd__inv_1
-XO_D12      O_DB12      VSS VSS VDIG VDIG S_D12       sky130_fd_sc_hd__inv_1
-XO_D11      O_DB11      VSS VSS VDIG VDIG S_D11       sky130_fd_sc_hd__inv_1
-XO_D10      O_DB10      VSS VSS VDIG VDIG S_D10       sky130_fd_sc_hd__inv_1
-XO_D9       O_DB9       VSS VSS VDIG VDIG S_D9        sky130_fd_sc_hd__inv_1
-XO_D8       O_DB8       VSS VSS VDIG VDIG S_D8        sky130_fd_sc_hd__inv_1
-XO_D7       O_DB7       VSS VSS VDIG VDIG S_D7        sky130_fd_sc_hd__inv_1
-XO_D6       O_DB6       VSS VSS VDIG VDIG S_D6        sky130_fd_sc_hd__inv_1
-XO_D5       O_DB5       VSS VSS VDIG VDIG S_D5        sky130_fd_sc_hd__inv_1
-XO_D4       O_DB4       VSS VSS VDIG VDIG S_D4        sky130_fd_sc_hd__inv_1
-XO_D3       O_DB3       VSS VSS VDIG VDIG S_D3        sky130_fd_sc_hd__inv_1
-XO_D2       O_DB2       VSS VSS VDIG VDIG S_D2        sky130_fd_sc_hd__inv_1
-XO_D1       O_DB1       VSS VSS VDIG VDIG S_D1        sky130_fd_sc_hd__inv_1
-XO_D0       O_DB0       VSS VSS VDIG VDIG S_D0        sky130_fd_sc_hd__inv_1
-XO_DB15     O_D15       VSS VSS VDIG VDIG S_DB15      sky130_fd_sc_hd__inv_1
-XO_DB14     O_D14       VSS VSS VDIG VDIG S_DB14      sky130_fd_sc_hd__inv_1
-XO_DB13     O_D13       VSS VSS VDIG VDIG S_DB13      sky130_fd_sc_hd__inv_1
-XO_DB12     O_D12       VSS VSS VDIG VDIG S_DB12      sky130_fd_sc_hd__inv_1
-XO_DB11     O_D11       VSS VSS VDIG VDIG S_DB11      sky130_fd_sc_hd__inv_1
-XO_DB10     O_D10       VSS VSS VDIG VDIG S_DB10      sky130_fd_sc_hd__inv_1
-XO_DB9      O_D9        VSS VSS VDIG VDIG S_DB9       sky130_fd_sc_hd__inv_1
-XO_DB8      O_D8        VSS VSS VDIG VDIG S_DB8       sky130_fd_sc_hd__inv_1
-XO_DB7      O_D7        VSS VSS VDIG VDIG S_DB7       sky130_fd_sc_hd__inv_1
-XO_DB6      O_D6        VSS VSS VDIG VDIG S_DB6       sky130_fd_sc_hd__inv_1
-XO_DB5      O_D5        VSS VSS VDIG VDIG S_DB5       sky130_fd_sc_hd__inv_1
-XO_DB4      O_D4        VSS VSS VDIG VDIG S_DB4       sky130_fd_sc_hd__inv_1
-XO_DB3      O_D3        VSS VSS VDIG VDIG S_DB3       sky130_fd_sc_hd__inv_1
-XO_DB2      O_D2        VSS VSS VDIG VDIG S_DB2       sky130_fd_sc_hd__inv_1
-XO_DB1      O_D1        VSS VSS VDIG VDIG S_DB1       sky130_fd_sc_hd__inv_1
-XO_DB0      O_D0        VSS VSS VDIG VDIG S_DB0       sky130_fd_sc_hd__inv_1
-XO_PRE_B    O_PRE       VSS VSS VDIG VDIG S_PRE_B     sky130_fd_sc_hd__inv_1
-XO_WLEN     O_WLENB     VSS VSS VDIG VDIG S_WLEN      sky130_fd_sc_hd__inv_1
-XO_WWLEN    O_WWLENB    VSS VSS VDIG VDIG S_WWLEN     sky130_fd_sc_hd__inv_1
-XO_WDEN     O_WDENB     VSS VSS VDIG VDIG S_WDEN      sky130_fd_sc_hd__inv_1
-XO_SAE      O_SAEB      VSS VSS VDIG VDIG S_SAE       sky130_fd_sc_hd__inv_1
-XO_PRE      O_PRE_B     VSS VSS VDIG VDIG S_PRE       sky130_fd_sc_hd__inv_1
-XO_WLENB    O_WLEN      VSS VSS VDIG VDIG S_WLENB     sky130_fd_sc_hd__inv_1
-XO_WWLENB   O_WWLEN     VSS VSS VDIG VDIG S_WWLENB    sky130_fd_sc_hd__inv_1
-XO_WDENB    O_WDEN      VSS VSS VDIG VDIG S_WDENB     sky130_fd_sc_hd__inv_1
-XO_SAEB     O_SAE       VSS VSS VDIG VDIG S_SAEB      sky130_fd_sc_hd__inv_1
+XO_A3       O_AB3       VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_A3        sky130_fd_sc_hd__inv_1
+XO_A2       O_AB2       VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_A2        sky130_fd_sc_hd__inv_1
+XO_A1       O_AB1       VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_A1        sky130_fd_sc_hd__inv_1
+XO_A0       O_AB0       VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_A0        sky130_fd_sc_hd__inv_1
+XO_AB3      O_A3        VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_AB3       sky130_fd_sc_hd__inv_1
+XO_AB2      O_A2        VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_AB2       sky130_fd_sc_hd__inv_1
+XO_AB1      O_A1        VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_AB1       sky130_fd_sc_hd__inv_1
+XO_AB0      O_A0        VSS VSS VDIG_ADDRESS VDIG_ADDRESS S_AB0       sky130_fd_sc_hd__inv_1
+XO_D15      O_DB15      VSS VSS VDIG_DATA VDIG_DATA S_D15       sky130_fd_sc_hd__inv_1
+XO_D14      O_DB14      VSS VSS VDIG_DATA VDIG_DATA S_D14       sky130_fd_sc_hd__inv_1
+XO_D13      O_DB13      VSS VSS VDIG_DATA VDIG_DATA S_D13       sky130_fd_sc_hd__inv_1
+XO_D12      O_DB12      VSS VSS VDIG_DATA VDIG_DATA S_D12       sky130_fd_sc_hd__inv_1
+XO_D11      O_DB11      VSS VSS VDIG_DATA VDIG_DATA S_D11       sky130_fd_sc_hd__inv_1
+XO_D10      O_DB10      VSS VSS VDIG_DATA VDIG_DATA S_D10       sky130_fd_sc_hd__inv_1
+XO_D9       O_DB9       VSS VSS VDIG_DATA VDIG_DATA S_D9        sky130_fd_sc_hd__inv_1
+XO_D8       O_DB8       VSS VSS VDIG_DATA VDIG_DATA S_D8        sky130_fd_sc_hd__inv_1
+XO_D7       O_DB7       VSS VSS VDIG_DATA VDIG_DATA S_D7        sky130_fd_sc_hd__inv_1
+XO_D6       O_DB6       VSS VSS VDIG_DATA VDIG_DATA S_D6        sky130_fd_sc_hd__inv_1
+XO_D5       O_DB5       VSS VSS VDIG_DATA VDIG_DATA S_D5        sky130_fd_sc_hd__inv_1
+XO_D4       O_DB4       VSS VSS VDIG_DATA VDIG_DATA S_D4        sky130_fd_sc_hd__inv_1
+XO_D3       O_DB3       VSS VSS VDIG_DATA VDIG_DATA S_D3        sky130_fd_sc_hd__inv_1
+XO_D2       O_DB2       VSS VSS VDIG_DATA VDIG_DATA S_D2        sky130_fd_sc_hd__inv_1
+XO_D1       O_DB1       VSS VSS VDIG_DATA VDIG_DATA S_D1        sky130_fd_sc_hd__inv_1
+XO_D0       O_DB0       VSS VSS VDIG_DATA VDIG_DATA S_D0        sky130_fd_sc_hd__inv_1
+XO_DB15     O_D15       VSS VSS VDIG_DATA VDIG_DATA S_DB15      sky130_fd_sc_hd__inv_1
+XO_DB14     O_D14       VSS VSS VDIG_DATA VDIG_DATA S_DB14      sky130_fd_sc_hd__inv_1
+XO_DB13     O_D13       VSS VSS VDIG_DATA VDIG_DATA S_DB13      sky130_fd_sc_hd__inv_1
+XO_DB12     O_D12       VSS VSS VDIG_DATA VDIG_DATA S_DB12      sky130_fd_sc_hd__inv_1
+XO_DB11     O_D11       VSS VSS VDIG_DATA VDIG_DATA S_DB11      sky130_fd_sc_hd__inv_1
+XO_DB10     O_D10       VSS VSS VDIG_DATA VDIG_DATA S_DB10      sky130_fd_sc_hd__inv_1
+XO_DB9      O_D9        VSS VSS VDIG_DATA VDIG_DATA S_DB9       sky130_fd_sc_hd__inv_1
+XO_DB8      O_D8        VSS VSS VDIG_DATA VDIG_DATA S_DB8       sky130_fd_sc_hd__inv_1
+XO_DB7      O_D7        VSS VSS VDIG_DATA VDIG_DATA S_DB7       sky130_fd_sc_hd__inv_1
+XO_DB6      O_D6        VSS VSS VDIG_DATA VDIG_DATA S_DB6       sky130_fd_sc_hd__inv_1
+XO_DB5      O_D5        VSS VSS VDIG_DATA VDIG_DATA S_DB5       sky130_fd_sc_hd__inv_1
+XO_DB4      O_D4        VSS VSS VDIG_DATA VDIG_DATA S_DB4       sky130_fd_sc_hd__inv_1
+XO_DB3      O_D3        VSS VSS VDIG_DATA VDIG_DATA S_DB3       sky130_fd_sc_hd__inv_1
+XO_DB2      O_D2        VSS VSS VDIG_DATA VDIG_DATA S_DB2       sky130_fd_sc_hd__inv_1
+XO_DB1      O_D1        VSS VSS VDIG_DATA VDIG_DATA S_DB1       sky130_fd_sc_hd__inv_1
+XO_DB0      O_D0        VSS VSS VDIG_DATA VDIG_DATA S_DB0       sky130_fd_sc_hd__inv_1
+XO_PRE_B    O_PRE       VSS VSS VDIG_CONTROL VDIG_CONTROL S_PRE_B     sky130_fd_sc_hd__inv_1
+XO_WLEN     O_WLENB     VSS VSS VDIG_CONTROL VDIG_CONTROL S_WLEN      sky130_fd_sc_hd__inv_1
+XO_WWLEN    O_WWLENB    VSS VSS VDIG_CONTROL VDIG_CONTROL S_WWLEN     sky130_fd_sc_hd__inv_1
+XO_WDEN     O_WDENB     VSS VSS VDIG_CONTROL VDIG_CONTROL S_WDEN      sky130_fd_sc_hd__inv_1
+XO_SAE      O_SAEB      VSS VSS VDIG_CONTROL VDIG_CONTROL S_SAE       sky130_fd_sc_hd__inv_1
+XO_PRE      O_PRE_B     VSS VSS VDIG_CONTROL VDIG_CONTROL S_PRE       sky130_fd_sc_hd__inv_1
+XO_WLENB    O_WLEN      VSS VSS VDIG_CONTROL VDIG_CONTROL S_WLENB     sky130_fd_sc_hd__inv_1
+XO_WWLENB   O_WWLEN     VSS VSS VDIG_CONTROL VDIG_CONTROL S_WWLENB    sky130_fd_sc_hd__inv_1
+XO_WDENB    O_WDEN      VSS VSS VDIG_CONTROL VDIG_CONTROL S_WDENB     sky130_fd_sc_hd__inv_1
+XO_SAEB     O_SAE       VSS VSS VDIG_CONTROL VDIG_CONTROL S_SAEB      sky130_fd_sc_hd__inv_1
 
 .ends seq_harness

@@ -57,6 +57,14 @@ def power_accesses():
     return accesses
 
 
+def traffic_accesses():
+    """A new row at every access: writes of the inverse checkerboard, each read a word unlike the last."""
+    accesses = [("W", 0, checkerboard(0) ^ 0xFFFF), ("R", ROWS - 1, None)]
+    for address in range(1, ROWS):
+        accesses += [("W", address, checkerboard(address) ^ 0xFFFF), ("R", address - 1, None)]
+    return accesses + [("R", ROWS - 1, None)]
+
+
 def short_accesses():
     return [("W", 0, 0x5555), ("W", 1, 0xAAAA), ("R", 0, None), ("R", 1, None)]
 
@@ -81,9 +89,10 @@ def forward_accesses():
 
 
 PATTERNS = {"macro": macro_accesses, "power": power_accesses, "short": short_accesses,
-            "column": column_accesses, "tile": tile_accesses, "forward": forward_accesses}
+            "column": column_accesses, "tile": tile_accesses, "forward": forward_accesses,
+            "traffic": traffic_accesses}
 STARTS   = {"macro": True, "power": True, "short": True, "column": True, "tile": True,
-            "forward": True}
+            "forward": True, "traffic": True}
 
 # D driven during the reads of a pattern. The column bench reads with every
 # data bit at 1, the case in which a write driver could touch BLB.
@@ -91,7 +100,7 @@ READ_DATA = {"column": 0xFFFF}
 
 # Rows that a pattern never writes start from the checkerboard of the hold
 # bench, so that no cell of the whole array starts balanced.
-FILLED   = {"power", "forward"}
+FILLED   = {"power", "forward", "traffic"}
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +133,7 @@ CELLS = {"column": column_cell, "tile": tile_cell, "forward": forward_cell}
 # Amplifier output latches that start at the complement of their first read,
 # by the instance path of each column's amplifier.
 LATCHES = {"macro": "xsram.xcolumn{column}.xsense", "power": "xsram.xcolumn{column}.xsense",
-           "forward": "xcolumn{column}.xsense"}
+           "traffic": "xsram.xcolumn{column}.xsense", "forward": "xcolumn{column}.xsense"}
 
 # The tile bench holds columns 0 to 3 alone.
 STARTED_COLUMNS = {"tile": range(TILE)}

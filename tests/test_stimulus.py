@@ -78,3 +78,28 @@ def test_output_latches_start_at_the_complement_of_their_first_read():
     lines = stimulus.include_lines("macro", stimulus.macro_accesses(), True)
     assert ".ic v(q0)=0 v(xsram.xcolumn0.xsense.qb)={vdd}" in lines
     assert not any("xsense" in line for line in stimulus.include_lines("column", stimulus.column_accesses(), True))
+
+
+def test_the_traffic_pattern_opens_another_row_at_every_access():
+    accesses = stimulus.traffic_accesses()
+    assert len(accesses) == 33
+    assert [kind for kind, _, _ in accesses[:4]] == ["W", "R", "W", "R"]
+    addresses = [address for _, address, _ in accesses]
+    assert all(before != after for before, after in zip(addresses, addresses[1:]))
+    assert addresses[:5] == [0, 15, 1, 0, 2] and addresses[-2:] == [14, 15]
+
+
+def test_every_traffic_write_flips_its_row_and_every_later_read_flips_q():
+    accesses = stimulus.traffic_accesses()
+    start = stimulus.starting_words("traffic", accesses)
+    assert start == {address: stimulus.checkerboard(address) for address in range(16)}
+    for kind, address, word in accesses:
+        if kind == "W":
+            assert word == start[address] ^ 0xFFFF
+    _, reads = stimulus.stored_words(accesses)
+    words = [word for _, _, word in reads]
+    assert words[:3] == [0xAAAA, 0xAAAA, 0x5555]
+    assert all(before ^ after == 0xFFFF for before, after in zip(words[1:], words[2:]))
+    lines = stimulus.include_lines("traffic", accesses, True)
+    assert ".ic v(q0)=0 v(xsram.xcolumn0.xsense.qb)={vdd}" not in lines
+    assert ".ic v(q0)={vdd} v(xsram.xcolumn0.xsense.qb)=0" in lines
