@@ -10,9 +10,12 @@
 * The address lines (both polarities) and the enable complements WLENB and
 * WWLENB are the sequencer's 1.8 V outputs. A 1.8 V gate is the only thing
 * that makes an NMOS strong at 0.55 V and 0 C, and the NAND4 stack must hold
-* N0 of the chosen row low while the rail steps up under it. A PMOS with its
-* gate at 1.8 V and its source at VDD is off hard, so the NAND4 is also the
-* level shifter.
+* N0 of the chosen row low while the rail steps up under it.
+* The NAND4 is NMOS only, so it is also the level shifter. Its pull-ups are
+* source followers from VDD on the complements of the stack's lines, which
+* keeps it static and leaves only minimum gates on the 1.8 V address lines.
+* PMOS pull-ups on VDD-level copies of the lines would leak 0.8 uA at ff,
+* 70 C through the chosen row in hold.
 * DT marks a dynamic-threshold device, body tied to its gate. Its body
 * junctions are forward biased only while WLEN or WWLEN is up. XNP takes its
 * body through 44 kOhm to cut the rail current of an access. XPS keeps its
@@ -23,23 +26,23 @@
 * ------------------------------------------------------------------------------
 * One row
 * ------------------------------------------------------------------------------
-* X3..X0 are the true or complement address lines that select this row.
+* X3 and X2 are the true or complement lines of A3 and A2 that select this
+* row, XB3..XB0 the complements of all four of its lines, and FOOT the shared
+* lower half of its NAND4 stack.
 
-.subckt rowdec_row X3 X2 X1 X0 WLEN WWLEN WLENB WWLENB WL WWL WWLB VDD VSS
+.subckt rowdec_row X3 X2 XB3 XB2 XB1 XB0 FOOT WLEN WWLEN WLENB WWLENB WL WWL WWLB VDD VSS
 
 * NAND4 on VDD
-XPN0 N0 X0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: old row's N0 at 0.48 V of 0.55 V by h1 at sf 0 C (column bench), so its XPS stays off
-XPN1 N0 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
-XPN2 N0 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
-XPN3 N0 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.35: as XPN0
+XNU0 VDD XB0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15 follower, 1.8 V gate: old row's N0 at 90 % 1.7 ns after the capture at ss (column bench)
+XNU1 VDD XB1 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
+XNU2 VDD XB2 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
+XNU3 VDD XB3 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
 * Stack nodes share diffusion, so their areas are half a contact.
-XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58             $ 1/0.15, 1.8 V gate: holds N0 of the chosen row under the rail step; LVT 2/0.35 at a 0.55 V gate let N0 rise to 0.47 V
-XNN2 S3 X2 S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.145 ps=1.29 pd=1.29            $ 1/0.15: as XNN3
-XNN1 S2 X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.145 ps=1.29 pd=1.29            $ 1/0.15: as XNN3
-XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29            $ 1/0.15: as XNN3
+XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.174 ps=0.89 pd=1.78         $ 0.6/0.15, 1.8 V gate: holds N0 of the chosen row under the rail step, and within 0.18 V of ground when WLEN falls at ff 0 C (column bench)
+XNN2 S3 X2 FOOT VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.087 ps=1.78 pd=0.89       $ 0.6/0.15: as XNN3
 
 * Select, high on the chosen row while WLEN is up
-XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58     $ DT 12/0.35: XNP gate and p-well with XPK gate; SEL at 50 % 1.4 ns after h1 at ss with 8/0.35
+XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58      $ DT 8/0.35: XNP gate and p-well with XPK gate; its channel charge is what N0 swings and what pulls it below ground when WLEN falls
 XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds SEL of unselected rows against XPS off, 23 nA/um at fs 0 C
 XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: holds N0 of the chosen row down while SEL is high
 XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: clears SEL within 1 ns after the access
@@ -73,15 +76,15 @@ Xselect_feed SEL SELW VSS sky130_fd_pr__res_high_po w=0.35 l=40                 
 * Wells to substrate
 * The decoder is not drawn, so areas are estimates for a row at the cell's
 * 12.985 um pitch. The GB n-well holds XPW and XPWW as four fingers each
-* with its tap, and lies 4.5 um from the deep n-well. The VDD n-well of the
-* NAND4, XPK and XPWB is a stripe 4 um wide along the decoder, and each row
-* takes 13 um of it. One deep n-well a row holds the p-wells of XNP and XNWB.
+* with its tap, and lies 4.5 um from the deep n-well. The VDD n-well of XPK
+* and XPWB is a stripe 4 um wide along the decoder, and each row takes 13 um
+* of it. One deep n-well a row holds the p-wells of XNP and XNWB.
 * GB dips to about -0.3 V when the rail falls, which forward-biases its junction.
 * The junction sits behind the n-well's own resistance: without it the
 * transient stopped at fs, 0 C (timestep too small at the end of a write).
 DGBW         VSS GBW  patchwell_pd2nw area=88  pj=38                                                $ GB n-well, 8 x 11 um
 RGBW         GBW GB   rnwell l=5.5 w=8                                                             $ half the GB n-well's length from its body taps
-DN0W         VSS N0   patchwell_pd2nw area=21  pj=28                                                $ n-well of XPS, 12.4 x 1.7 um
+DN0W         VSS N0   patchwell_pd2nw area=14  pj=20                                                $ n-well of XPS, 8.4 x 1.7 um
 DVDDW        VSS VDD  patchwell_pd2nw area=52  pj=26                                                $ VDD n-well, 4 x 13 um
 DDNW         VSS VDD  patchwell_ps2dn area=120 pj=44                                                $ deep n-well, 10 x 12 um
 
@@ -93,8 +96,8 @@ QSEL_VSS  VDD SELW VSS   rowdec_npn area=6.96   $ XNP source
 QSEL_GB   VDD SELW GB    rowdec_npn area=6.96   $ XNP drain
 QWWL_VSS  VDD WWL  VSS   rowdec_npn area=4.64   $ XNWB source
 QWWL_WWLB VDD WWL  WWLB  rowdec_npn area=4.64   $ XNWB drain
-QN0_WLEN  VSS N0   WLEN  rowdec_pnp area=3.48   $ XPS source
-QN0_SEL   VSS N0   SEL   rowdec_pnp area=3.48   $ XPS drain
+QN0_WLEN  VSS N0   WLEN  rowdec_pnp area=2.32   $ XPS source
+QN0_SEL   VSS N0   SEL   rowdec_pnp area=2.32   $ XPS drain
 QGB_WLEN  VSS GB   WLEN  rowdec_pnp area=6.96   $ XPW source
 QGB_WL    VSS GB   WL    rowdec_pnp area=6.96   $ XPW drain
 QGB_WWLEN VSS GB   WWLEN rowdec_pnp area=5.8    $ XPWW source
@@ -115,6 +118,18 @@ QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
 .ends rowdec_row
 
 * ------------------------------------------------------------------------------
+* Shared foot
+* ------------------------------------------------------------------------------
+* The lower half of the NAND4 stack, on A1 and A0, serves the four rows with
+* the same A1 and A0, so each of those lines carries two foot gates in place
+* of eight stack gates.
+
+.subckt rowdec_foot X1 X0 FOOT VSS
+XNN1 FOOT X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58    $ 1/0.15, 1.8 V gate: twice the upper pair, as it sinks the row's N0 in series with it
+XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29     $ 1/0.15: as XNN1
+.ends rowdec_foot
+
+* ------------------------------------------------------------------------------
 * Decoder
 * ------------------------------------------------------------------------------
 
@@ -124,22 +139,28 @@ QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
 + WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15
 + VDD VSS
 
-* Rows, lines in the order A3 A2 A1 A0
-XROW0  S_AB3  S_AB2  S_AB1  S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL0    WWL0   WWLB0  VDD VSS rowdec_row
-XROW1  S_AB3  S_AB2  S_AB1  S_A0   WLEN WWLEN S_WLENB S_WWLENB WL1    WWL1   WWLB1  VDD VSS rowdec_row
-XROW2  S_AB3  S_AB2  S_A1   S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL2    WWL2   WWLB2  VDD VSS rowdec_row
-XROW3  S_AB3  S_AB2  S_A1   S_A0   WLEN WWLEN S_WLENB S_WWLENB WL3    WWL3   WWLB3  VDD VSS rowdec_row
-XROW4  S_AB3  S_A2   S_AB1  S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL4    WWL4   WWLB4  VDD VSS rowdec_row
-XROW5  S_AB3  S_A2   S_AB1  S_A0   WLEN WWLEN S_WLENB S_WWLENB WL5    WWL5   WWLB5  VDD VSS rowdec_row
-XROW6  S_AB3  S_A2   S_A1   S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL6    WWL6   WWLB6  VDD VSS rowdec_row
-XROW7  S_AB3  S_A2   S_A1   S_A0   WLEN WWLEN S_WLENB S_WWLENB WL7    WWL7   WWLB7  VDD VSS rowdec_row
-XROW8  S_A3   S_AB2  S_AB1  S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL8    WWL8   WWLB8  VDD VSS rowdec_row
-XROW9  S_A3   S_AB2  S_AB1  S_A0   WLEN WWLEN S_WLENB S_WWLENB WL9    WWL9   WWLB9  VDD VSS rowdec_row
-XROW10 S_A3   S_AB2  S_A1   S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL10   WWL10  WWLB10 VDD VSS rowdec_row
-XROW11 S_A3   S_AB2  S_A1   S_A0   WLEN WWLEN S_WLENB S_WWLENB WL11   WWL11  WWLB11 VDD VSS rowdec_row
-XROW12 S_A3   S_A2   S_AB1  S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL12   WWL12  WWLB12 VDD VSS rowdec_row
-XROW13 S_A3   S_A2   S_AB1  S_A0   WLEN WWLEN S_WLENB S_WWLENB WL13   WWL13  WWLB13 VDD VSS rowdec_row
-XROW14 S_A3   S_A2   S_A1   S_AB0  WLEN WWLEN S_WLENB S_WWLENB WL14   WWL14  WWLB14 VDD VSS rowdec_row
-XROW15 S_A3   S_A2   S_A1   S_A0   WLEN WWLEN S_WLENB S_WWLENB WL15   WWL15  WWLB15 VDD VSS rowdec_row
+* Feet, by A1 and A0
+XFOOT0 S_AB1 S_AB0 FOOT0 VSS rowdec_foot
+XFOOT1 S_AB1 S_A0  FOOT1 VSS rowdec_foot
+XFOOT2 S_A1  S_AB0 FOOT2 VSS rowdec_foot
+XFOOT3 S_A1  S_A0  FOOT3 VSS rowdec_foot
+
+* Rows: the lines of A3 and A2, the complements of A3 to A0, the foot
+XROW0  S_AB3  S_AB2  S_A3   S_A2   S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL0   WWL0  WWLB0  VDD VSS rowdec_row
+XROW1  S_AB3  S_AB2  S_A3   S_A2   S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL1   WWL1  WWLB1  VDD VSS rowdec_row
+XROW2  S_AB3  S_AB2  S_A3   S_A2   S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL2   WWL2  WWLB2  VDD VSS rowdec_row
+XROW3  S_AB3  S_AB2  S_A3   S_A2   S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL3   WWL3  WWLB3  VDD VSS rowdec_row
+XROW4  S_AB3  S_A2   S_A3   S_AB2  S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL4   WWL4  WWLB4  VDD VSS rowdec_row
+XROW5  S_AB3  S_A2   S_A3   S_AB2  S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL5   WWL5  WWLB5  VDD VSS rowdec_row
+XROW6  S_AB3  S_A2   S_A3   S_AB2  S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL6   WWL6  WWLB6  VDD VSS rowdec_row
+XROW7  S_AB3  S_A2   S_A3   S_AB2  S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL7   WWL7  WWLB7  VDD VSS rowdec_row
+XROW8  S_A3   S_AB2  S_AB3  S_A2   S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL8   WWL8  WWLB8  VDD VSS rowdec_row
+XROW9  S_A3   S_AB2  S_AB3  S_A2   S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL9   WWL9  WWLB9  VDD VSS rowdec_row
+XROW10 S_A3   S_AB2  S_AB3  S_A2   S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL10  WWL10 WWLB10 VDD VSS rowdec_row
+XROW11 S_A3   S_AB2  S_AB3  S_A2   S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL11  WWL11 WWLB11 VDD VSS rowdec_row
+XROW12 S_A3   S_A2   S_AB3  S_AB2  S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL12  WWL12 WWLB12 VDD VSS rowdec_row
+XROW13 S_A3   S_A2   S_AB3  S_AB2  S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL13  WWL13 WWLB13 VDD VSS rowdec_row
+XROW14 S_A3   S_A2   S_AB3  S_AB2  S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL14  WWL14 WWLB14 VDD VSS rowdec_row
+XROW15 S_A3   S_A2   S_AB3  S_AB2  S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL15  WWL15 WWLB15 VDD VSS rowdec_row
 
 .ends rowdec
