@@ -29,7 +29,7 @@ Xdata_n      data_b   D       VSS     VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 * during a read joined BLB to the drive's inner node and took 16 to 20 mV off
 * BLB at ss.
 Xenable_bl   BL       WDEN    tap_bl  well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.35 as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.35: one a side, WDEN load 2.8 um2 of gate against 2.1 for the shared 6/0.35
-Xdrive_bl    tap_bl   data_b  VSS     well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.35 as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.35: cell written in 25.4 ns at ss and 18.9 ns at fs 0 C (column bench, extracted tile)
+Xdrive_bl    tap_bl   data_b  VSS     well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.35 as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.35: cell written in 24.7 ns at ss and 18.6 ns at fs 0 C (column bench, extracted tile)
 Xenable_blb  BLB      WDEN    tap_blb well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.35 as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.35: as Xenable_bl
 Xdrive_blb   tap_blb  D       VSS     well  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.35 as=1.16   ad=1.16   ps=8.58  pd=8.58  $ 4/0.35: as Xdrive_bl
 

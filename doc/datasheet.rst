@@ -27,8 +27,13 @@ The periphery is a static 4-to-16 NAND row decoder with WL, WWL and WWLB
 drivers, a PMOS precharge and equalizer, an NMOS write driver and a
 StrongARM sense amplifier with an output latch in each column. The access
 sequencer (``rtl/seq.sv``) runs on the 1.8 V digital rail (VDIG). It turns a
-40 MHz clock into the precharge, word-line, write and sense phases, and every
-line leaves it with its complement through the kit's ``inv_1`` cells.
+40 MHz clock into the precharge, word-line, write and sense phases. Each of
+the 50 lines into the macro (A, D and the five enables, each with its
+complement) is driven by its own kit ``inv_1`` cell from the sequencer's
+logic, which forms both polarities, and the power figures hold for that
+arrangement. ``rtl/seq.sv`` gives the 25 true lines, and their complements
+are formed in logic beside it, as in the benches' harness
+(``benches/seq_harness.inc``).
 
 The blocks and the signals between them are shown below.
 
@@ -99,7 +104,10 @@ sampled at the rising edge of CLK that starts an access.
    * - Q[15:0]
      - output
      - VDD
-     - Read data. Q is held by the output latch until the next read.
+     - Read data. Q is held by the output latch until the next read. The
+       read-access and power figures hold with 5 fF on each Q (the traffic
+       bench adds one ``inv_1`` input). A heavier load must be buffered by a
+       gate on VDD next to the macro.
    * - VDD
      - supply
      -
@@ -108,7 +116,10 @@ sampled at the rising edge of CLK that starts an access.
    * - VDIG
      - supply
      -
-     - 1.8 V supply of the sequencer and its output cells
+     - 1.8 V supply of the sequencer and its output cells. Each of the 50
+       lines into the macro is driven by its own ``inv_1`` from the
+       sequencer's logic, which forms both polarities, and the power figures
+       hold for that arrangement.
    * - VSS
      - ground
      -
@@ -179,7 +190,7 @@ VDD/2 53.9 ns after the capture edge.
 
 The write of row 1 from the same run is shown below. WWL and WL rise after
 h1, the write driver holds BLB12 low, and the cell's low node reaches 90 % of
-VDD 25.4 ns after WWL.
+VDD 24.7 ns after WWL.
 
 .. image:: plot_write_ss.png
 
@@ -191,7 +202,7 @@ plus 5 ns and at each precharge opening (design review finding E6).
 =============================
 
 Every figure below comes from ``signoff run signoff/sram.toml`` or
-``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit e39794c on a clean
+``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit f74d503 on a clean
 clone, unless its row names another run. The corners are tt (0.60 V, 27 C),
 ss (0.55 V, 0 C), ff (0.65 V, 70 C), sf (fast NMOS, slow PMOS, 0.55 V, 70 C)
 and fs (slow NMOS, fast PMOS, 0.55 V, 0 C). The source says whether a figure
@@ -235,7 +246,7 @@ The rows of the specification are listed in this table.
    * - ``write_time``
      - WWL at VDD/2 to the low node at 0.9 VDD
      - 30 ns max
-     - 25.4 ns
+     - 24.7 ns
      - ss
      - extracted tile
      - ``column``
@@ -261,16 +272,17 @@ The rows of the specification are listed in this table.
      - schematic
      - ``sa``
    * - ``power``
-     - Alternating reads and writes at 5 MHz, VDD plus the 1.8 V output cells
+     - Reads and writes alternating at 5 MHz as W0 R1 W1 R0 W2 R3 W3 R2
+       (0xAAAA, 0x5555), VDD plus the 1.8 V output cells
      - 12 uW max
-     - 11.86 uW
+     - 11.47 uW
      - tt
      - schematic
      - ``power``
    * - ``model_read``
      - Model read access against the transistors
      - 15 % max
-     - 0.99 % at most (sf); 0.54 to 0.99 % at the five corners
+     - 1.12 % at most (sf); 0.53 to 1.12 % at the five corners
      - every corner
      - model against extracted tile
      - ``model``
@@ -348,10 +360,26 @@ The design adds the rows below to the specification's.
    * - ``read_split_column``
      - Least split toward the stored bit at SAE in the column bench
      - 72 mV min
-     - 204.6 mV (ss), 121.3 mV (fs)
+     - 195.9 mV (ss), 119.6 mV (fs)
      - ss fs
      - extracted tile
      - ``column``
+   * - ``power_traffic``
+     - As ``power``, with a new row at every access (W0 R15 W1 R0 ... W15
+       R14 R15 over the checkerboard), every write flipping its cells and
+       every read but the second flipping Q
+     - 12 uW max
+     - 11.73 uW
+     - tt
+     - schematic
+     - ``traffic``
+   * - ``traffic_read``
+     - Wrong bits of the traffic run
+     - 0
+     - 0
+     - tt
+     - schematic
+     - ``traffic``
    * - ``hold_data``
      - Cells lost in the hold run
      - 0
@@ -383,7 +411,7 @@ The design adds the rows below to the specification's.
    * - ``write_time_cold_sf``
      - Write time at sf, 0 C
      - 30 ns max
-     - 28.7 ns
+     - 28.5 ns
      - sf, 0 C
      - extracted tile
      - ``column``
@@ -525,42 +553,42 @@ Its agreement at each corner is given in this table (``model`` bench, CI run).
      - Hold, model and transistors (uA)
    * - tt
      - 43.713
-     - 44.060
-     - 0.788
+     - 44.065
+     - 0.798
      - 600 (VDD)
-     - 596.0
-     - 0.008828, 0.008829
+     - 595.9
+     - 0.008909, 0.008910
    * - ss
-     - 53.593
-     - 53.883
-     - 0.538
-     - 210.3
-     - 204.6
-     - 0.002902, 0.002902
+     - 53.608
+     - 53.895
+     - 0.532
+     - 201.2
+     - 195.9
+     - 0.002976, 0.002976
    * - ff
      - 41.002
-     - 41.395
-     - 0.949
+     - 41.408
+     - 0.981
      - 650 (VDD)
      - 603.2
-     - 0.765421, 0.765428
+     - 0.765503, 0.765510
    * - sf
      - 44.728
-     - 45.174
-     - 0.988
+     - 45.234
+     - 1.118
      - 550 (VDD)
-     - 534.3
-     - 0.039050, 0.039051
+     - 534.9
+     - 0.039132, 0.039133
    * - fs
-     - 53.210
-     - 53.554
-     - 0.643
-     - 138.9
-     - 121.3
-     - 0.096927, 0.096927
+     - 53.214
+     - 53.559
+     - 0.644
+     - 137.0
+     - 119.6
+     - 0.097001, 0.097001
 
-The read access of the model differs from the transistors' by less than
-1 %. The model's split reads high at fs (139 against 121 mV), because its
+The read access of the model differs from the transistors' by at most
+1.12 %. The model's split reads high at fs (137 against 120 mV), because its
 read current is taken from the schematic cell while the reference reads the
 extracted tile. The amplifier's delay hardly depends on the split
 (:math:`\tau` of 0.12 to 0.34 ns), so the error does not reach the access
@@ -618,10 +646,14 @@ stopped and with it running.
      - Macro, VDD
      - Macro's 1.8 V output cells
      - Sequencer, VDIG
-   * - Accesses at 5 MHz, tt
-     - 10.18 uW
-     - 1.68 uW
+   * - Accesses at 5 MHz, tt (``power`` pattern)
+     - 10.05 uW
+     - 1.42 uW
      - 135.4 uW (117.6 uW with gate-level activity)
+   * - Accesses at 5 MHz, a new row at every access, tt (``traffic``)
+     - 10.19 uW
+     - 1.54 uW
+     - not run
    * - Idle, clock running, CS low, tt
      - hold figure below
      - hold figure below
@@ -631,7 +663,7 @@ stopped and with it running.
      - 0.76 nA
      - leakage 3.11 uW at ff, 100 C, 1.95 V and 2.1 nW at ff, -40 C, 1.95 V
    * - Hold, clock stopped, tt, 27 C, 0.60 V
-     - 0.0088 uA (``model`` bench reference)
+     - 0.0089 uA (``model`` bench reference)
      - not run
      - not characterised
 
@@ -653,7 +685,7 @@ The macro's hold current over temperature at ff and 0.65 V is shown below
 The power with alternating writes and reads at every corner is shown below
 (``make power-record``, schematic). Only tt is held to the 12 uW limit. At ff,
 70 C and 0.65 V the forward-biased wells of the written row carry most of
-the 34.0 uW.
+the 30.9 uW.
 
 .. image:: plot_power.png
 
@@ -687,11 +719,11 @@ shows (schematic).
      - Bodies limited
    * - Write time
      - ss
-     - 25.4 ns (extracted tile, ``column``)
+     - 24.7 ns (extracted tile, ``column``)
      - 58.1 ns (``limited``)
    * - Write time
      - fs, 0 C
-     - 18.9 ns (extracted tile, ``column``)
+     - 18.6 ns (extracted tile, ``column``)
      - 68.2 ns (``limited``)
    * - Read access, clock edge to Q
      - ss
@@ -714,9 +746,9 @@ an output stage. Silicon must confirm both before the write time and the read
 access are relied on.
 
 The forward junctions also carry current. At ff, 70 C and 0.65 V a written
-row draws 46.9 uA into its WWL p-wells, 41.2 uA into its WL p-wells and
-5.0 uA into its n-well, and the decoder's PNP 14.9 uA (``make forward``,
-schematic). The unselected row beside it draws at most 18 nA.
+row draws 41.1 uA into its WWL p-wells, 35.9 uA into its WL p-wells and
+5.0 uA into its n-well, and the decoder's PNP 10.3 uA (``make forward``,
+schematic). The unselected row beside it draws at most 23 nA.
 
 8. Layout and plot sources
 ==========================
@@ -775,12 +807,19 @@ with the run that shows it.
   12 mV at typical. The split at those crossings is above 540 mV, so no read
   fails there (design review finding R3, crossings document).
 * The sequencer's clock costs 93.7 uW while the macro idles with the clock
-  running, and 135 uW during accesses at 5 MHz, against 11.8 uW for the
+  running, and 135 uW during accesses at 5 MHz, against 11.5 uW for the
   macro. The sequencer has no clock gating, so the clock must be stopped
   while idle (section 6).
 * Only the 4 x 4 tile is drawn. The rest of the array and the periphery are
   simulated as schematics with wire loads estimated from the extracted tile,
   so the hold current, power and pattern figures are schematic figures.
+* The lines along the row decoder's height (the eight address lines, WLENB,
+  WWLENB, the WLEN and WWLEN rails and the four feet, 208 um each) carry no
+  wire estimate. With 23.5 fF on each, the extracted bitline's wire over 16
+  rows, ``power`` gives 12.42 uW and ``power_traffic`` 13.10 uW at tt, against
+  12 uW, most of it on the 1.8 V cells that charge the wire to 1.8 V
+  (``doc/records/decoder_wire.txt``, schematic). The gap stands on the
+  pending list.
 * The model's least resolvable split is the least split of its sense run
   (0.05 VDD), not a multiple of the amplifier's offset, and its word line is
   taken to fall as late after WLEN as it rises. Neither moves the read access

@@ -33,7 +33,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Capture at h0 with precharge released, word lines from h1
      - ``macro`` in address order at every corner; ``column`` writes row 1,
        row 2 with the complement, reads row 1
-     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error (*CI*). ``column`` on the extracted tile: read access 53.8 ns and write time 26.1 ns at ss with no wrong bit, split 213 mV at SAE (*CI*)
+     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error (*CI*). ``column`` on the extracted tile: read access 53.9 ns and write time 24.7 ns at ss with no wrong bit, split 196 mV at SAE (*CI*)
    * - R2
      - Skewed corners at the wrong temperatures, so the worst write and read
        (slow NMOS, cold) were never run
@@ -53,7 +53,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - serious
      - Column bench holds the whole read path and 16 columns of enable load
      - ``read_access`` at ss, with ``split_mv``
-     - Bench built as fixed, with the extracted tile; read access 53.8 ns and write time 26.1 ns at ss with no wrong bit, split 213 mV at SAE (*CI*)
+     - Bench built as fixed, with the extracted tile; read access 53.9 ns and write time 24.7 ns at ss with no wrong bit, split 196 mV at SAE (*CI*)
    * - R5
      - One tile netlist cannot serve both LVS and simulation of the wells
      - serious
@@ -74,7 +74,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Project model cards scaled to the drawn emitters, no junction
        capacitance
      - ``power`` at tt and ``hold`` at ff with the wells views
-     - Project cards in ``cell10t_wells`` and, for the periphery, in its blocks. ``hold``: met, 0.77 uA at ff; ``power``: met, 11.81 uW at tt with the 1.8 V cells counted (*CI*). The forward-current run is recorded (``make forward``)
+     - Project cards in ``cell10t_wells`` and, for the periphery, in its blocks. ``hold``: met, 0.77 uA at ff; ``power``: met, 11.47 uW at tt with the 1.8 V cells counted (*CI*). The forward-current run is recorded (``make forward``)
    * - R8
      - Array runs could exceed the bench time-out
      - serious
@@ -89,7 +89,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Sequencer as fixed, routed with no violation and positive slack at
        both corners (*CI*). Its power still exceeds the macro's: 135.4 uW
        during accesses and 93.7 uW idle with the clock running, against
-       11.8 uW for the macro. Open as finding S1
+       11.5 uW for the macro. Open as finding S1
    * - R10
      - An LVT read driver raises hold leakage
      - minor
@@ -101,7 +101,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - minor
      - Explicit bridge delays and edges
      - ``read_access`` at ss
-     - Bridge delays and edges set in ``seq_harness.inc``, and the 1.8 V lines driven by the kit's ``inv_1``. ``read_access`` at ss: 53.8 ns (*CI*)
+     - Bridge delays and edges set in ``seq_harness.inc``, and the 1.8 V lines driven by the kit's ``inv_1``. ``read_access`` at ss: 53.9 ns (*CI*)
    * - C1
      - With CS held high the sequencer restarts at 100 ns and leaves 12.5 ns
        of precharge
@@ -303,7 +303,8 @@ block by block, with runs of patched copies where a finding needed one. The
 findings on the core (cell, tile, row decoder and column bench) are listed
 here with their failing case, severity, fix, the test or run that covers it
 and its state. Findings on the IP's power, the output level, the routed
-timing and the model are answered in later releases and are not listed yet.
+timing and the model are answered in later releases and are not listed yet,
+apart from T1, which came from traffic that the power bench did not run.
 
 .. list-table::
    :header-rows: 1
@@ -403,12 +404,19 @@ timing and the model are answered in later releases and are not listed yet.
        is an own row, at least 72 mV
      - ``read_split`` (``iread``, 50 samples) and ``read_split_column``
        (``column``), both at ss and fs
-     - Met: ``read_split`` 159.1 mV at ss and 79.2 mV at fs; ``read_split_column`` 204.6 mV at ss
-       and 121.3 mV at fs (*CI*)
+     - Met: ``read_split`` 159.1 mV at ss and 79.2 mV at fs; ``read_split_column`` 195.9 mV at ss
+       and 119.6 mV at fs (*CI*)
    * - E14
      - The write is slowest at slow PMOS and cold, 29.0 ns on the extracted
        tile at sf, 0 C, where no row looked
      - serious for the margin
      - An own row; the write path is unchanged, for the reason given at E7
      - ``write_time_cold_sf`` on ``column`` at sf, 0 C
-     - Met: 28.7 ns (*CI*)
+     - Met: 28.5 ns (*CI*)
+   * - T1
+     - A new row every access drew 12.54 uW at tt; each address line swung
+       eight NAND4 rows' gates
+     - serious
+     - NMOS-only NAND4, foot shared by four rows
+     - ``power_traffic`` on ``traffic``, tt
+     - Met: 11.73 uW (*CI*); 13.10 uW with decoder wire (pending)

@@ -216,6 +216,19 @@ the one that stands in the netlists.
        wire about 0.07 uW on VDD
      - Word-line rail followers cut from 8/0.15 to 4/0.15: 11.861 uW at tt,
        with WL at 90 % 8.9 ns after h1 at ss against 7.9 ns
+   * - rowdec
+     - 12.54 uW at tt against 12 uW with traffic that opens a new row at every
+       access (traffic bench), where the power bench's pattern gave 11.86 uW
+     - Each 1.8 V address line swung the gates of eight NAND4 rows, a 2/0.35
+       PMOS and a 1/0.15 NMOS in each: 0.87 uW on the address cells at 1.75
+       bits an access. The power pattern changed 0.7 bits an access and read
+       0xAAAA every time
+     - NMOS-only NAND4: 0.42/0.15 followers on the complement lines, a 1/0.15
+       foot on A1 and A0 shared by four rows, a 0.6/0.15 upper pair, XPS at
+       8/0.35 (11.73 uW, address cells 0.22 uW; 11.47 uW on the power
+       pattern). PMOS pull-ups on VDD-level copies of the lines leaked 0.8 uA
+       at ff, 70 C in hold, and a 0.42/0.15 stack let N0 dip to -0.29 V, where
+       the column bench stopped at ff, 0 C (timestep too small)
 
 2. Benches and logic
 ====================

@@ -13,10 +13,12 @@ a PMOS precharge and equalizer, an NMOS write driver and a StrongARM sense
 amplifier with an output latch in each column. A SystemVerilog access
 sequencer on the 1.8 V digital rail turns a 40 MHz clock into the precharge,
 word-line, write and sense phases, and runs inside ngspice through d_cosim.
-Every line leaves the digital side with its complement from the kit's `inv_1`
-cells on their own 1.8 V supply, so each is driven into the VDD domain by an
-NMOS pair with 1.8 V on its gates, and the decoder takes the 1.8 V address
-lines directly. The 4 x 4 tile of cells is drawn by one gdstk script
+Each of the 50 lines into the macro is driven by its own kit `inv_1` cell on
+the 1.8 V rail from the sequencer's logic, which forms both polarities, and
+the power figures hold for that arrangement. The data and enable lines reach
+the VDD domain through NMOS pairs with 1.8 V on their gates, and the
+decoder's NMOS-only NAND4 takes both polarities of the address directly. The
+4 x 4 tile of cells is drawn by one gdstk script
 (`layout/tile4x4.py`), passes DRC and LVS, and is simulated extracted in the
 column and tile benches. The datasheet, `doc/datasheet.rst`, gives the pins,
 the operation with its waveforms, every figure with its corner, source and
@@ -60,19 +62,21 @@ section 5, in which the column bench simulated the extracted tile and every
 other block its schematic. The tile's configuration ended in SIGNOFF PASS.
 The sram configuration ended in SIGNOFF OPEN, because its own row
 `write_time_body_limited` is missed and stands on `signoff/pending` after
-three recorded attempts (section 4); every other row is met.
+three recorded attempts (section 4); every other row is met. The pending
+list also names the wire along the row decoder's height, which no schematic
+holds and without which the power rows would be missed (section 4).
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | pattern_typical, bit errors | 0 | 0 | tt | schematic | `macro` |
 | pattern, bit errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | schematic | `macro` |
-| read_access | at most 60 ns | 53.9 ns, split 205 mV at SAE | ss | extracted tile | `column` |
-| write_time | at most 30 ns | 25.4 ns | ss | extracted tile | `column` |
+| read_access | at most 60 ns | 53.9 ns, split 196 mV at SAE | ss | extracted tile | `column` |
+| write_time | at most 30 ns | 24.7 ns | ss | extracted tile | `column` |
 | hold_current | at most 3 uA | 0.77 uA | ff | schematic | `hold` |
 | hold_snm, least of 50 samples | at least 50 mV | 101.2 mV (fs) | every corner, 0.55 V | schematic | `snm` |
 | sa_offset, sigma of 40 samples | at most 12 mV | 11.1 mV | tt | schematic | `sa` |
-| power | at most 12 uW | 11.86 uW | tt | schematic | `power` |
-| model_read | at most 15 % | 0.54 to 0.99 %, worst 0.99 % at sf | every corner | model against extracted tile | `model` |
+| power, writes and reads alternating at 5 MHz as W0 R1 W1 R0 W2 R3 W3 R2 (0xAAAA, 0x5555) | at most 12 uW | 11.47 uW | tt | schematic | `power` |
+| model_read | at most 15 % | 0.53 to 1.12 %, worst 1.12 % at sf | every corner | model against extracted tile | `model` |
 | seq_bench, failures | 0 | 0 of 68218 checks | once | logic in Icarus | `seq` |
 | seq_reset, unknown outputs | 0 | 0 of 5040 samples | once | logic in Icarus | `seq` |
 | flow_violations | 0 | 0 | once | routed sequencer | `flow` |
@@ -80,9 +84,12 @@ three recorded attempts (section 4); every other row is met.
 | write_margin (stretch), least of 50 samples | at least 60 mV | 241.9 mV | ss | schematic | `wm` |
 | retention (stretch), flipped bits | 0 | 0 at each corner | every corner, 0.45 V | schematic | `retention` |
 
-The power figure is the VDD rail plus the 1.8 V supply of the `inv_1` cells
+The power figures are the VDD rail plus the 1.8 V supply of the `inv_1` cells
 that drive the macro's 1.8 V lines, whose own switching is counted against
-the macro: 10.18 uW on VDD and 1.68 uW on the 1.8 V cells at tt. The hold bench prints the 1.8 V cells' current
+the macro: 10.05 uW on VDD and 1.42 uW on the 1.8 V cells at tt (0.08 uW on
+the address cells, 0.32 uW on the data cells and 1.02 uW on the control
+cells). With a new row at every access the 1.8 V cells take 1.54 uW, of which
+0.22 uW on the address cells. The hold bench prints the 1.8 V cells' current
 beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power comes from
 its flow: 135.4 uW during accesses and 93.7 uW with CS low and the clock running, at tt and 1.8 V. Its clock costs far more than the macro, so it must be
 stopped while the macro idles (datasheet, sections 6 and 9).
@@ -92,13 +99,15 @@ The design adds rows of its own in `signoff/sram.toml`, listed below.
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | read_split, mean less three sigma of 50 samples on the column's load | at least 50 mV | 159.1 mV (ss), 79.2 mV (fs) | ss, fs | schematic | `iread` |
-| read_split_column, least split at SAE in the column bench | at least 72 mV | 204.6 mV (ss), 121.3 mV (fs) | ss, fs | extracted tile | `column` |
+| read_split_column, least split at SAE in the column bench | at least 72 mV | 195.9 mV (ss), 119.6 mV (fs) | ss, fs | extracted tile | `column` |
+| power_traffic, a new row at every access (W0 R15 W1 R0 ... W15 R14 R15 over the checkerboard), every write flipping its cells and every read but the second flipping Q | at most 12 uW | 11.73 uW | tt | schematic | `traffic` |
+| traffic_read, wrong bits in the traffic run | 0 | 0 | tt | schematic | `traffic` |
 | hold_data, cells lost in the hold run | 0 | 0 | ff | schematic | `hold` |
 | column_read, wrong bits in the column bench | 0 | 0 | ss | extracted tile | `column` |
 | read_access_cold_sf | at most 60 ns | 52.0 ns | sf, 0 C | extracted tile | `column` |
-| write_time_cold_sf | at most 30 ns | 28.7 ns | sf, 0 C | extracted tile | `column` |
+| write_time_cold_sf | at most 30 ns | 28.5 ns | sf, 0 C | extracted tile | `column` |
 | write_time_body_limited, bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) of forward bias | at most 30 ns | missed: 58.1 ns (ss), 68.2 ns (fs); pending | ss, fs, 0 C | schematic | `limited` |
-| column_read_cold_ff, wrong bits | 0 | 0 (read access 41.6 ns) | ff, 0 C | extracted tile | `column` |
+| column_read_cold_ff, wrong bits | 0 | 0 (read access 41.5 ns) | ff, 0 C | extracted tile | `column` |
 | word_line_left, highest WL or WWL at each capture, at SAE plus 5 ns and at each fall of PRE_B | at most 30 mV | 1.3 mV | ss | extracted tile | `column` |
 | word_line_left_cold_sf | at most 30 mV | 0.8 mV | sf, 0 C | extracted tile | `column` |
 | latch_drift, Q from its rail through long idles | at most 5 mV | 0.55 mV (fs) | every corner | schematic | `latch` |
@@ -142,7 +151,9 @@ inner nodes (2.74 fF on Q, 2.73 fF on QB, 1.47 fF on QMID and QBMID). The
 wells views take the kit's junction cards, and the extracted tile's wells
 view takes them less the 120 aF/um2 that Magic already extracts, so both
 carry the kit's capacitance. A schematic run of the column bench takes the
-tile's wire view and writes in 26.4 ns at ss, against 25.4 ns extracted.
+tile's wire view and writes in 25.7 ns at ss, against 24.7 ns extracted
+(`signoff sim signoff/sram.toml column --corner ss`, with and without
+`--schematic`, commit f74d503).
 
 ![4 x 4 tile](doc/tile4x4.png)
 
@@ -154,31 +165,42 @@ target named, on the commit that its record names, and its record is under
 
 | Record | Target | Result |
 |---|---|---|
-| power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.81 uW, ss 8.28 uW, ff 33.97 uW, sf 11.62 uW, fs 9.37 uW, no bit error (schematic) |
-| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.035, 0.063, 0.093, 0.188, 0.393 and 0.765 uA at 0, 10, 20, 27, 40, 55 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
-| forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 46.9 uA, WL p-wells 41.2 uA, n-well 5.0 uA, decoder PNP 14.9 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 33.4 uA; the unselected row beside it at most 18 nA (schematic) |
+| power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.47 uW, ss 7.99 uW, ff 30.86 uW, sf 11.23 uW, fs 9.10 uW, no bit error (schematic) |
+| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.035, 0.063, 0.094, 0.188, 0.393 and 0.766 uA at 0, 10, 20, 27, 40, 55 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
+| forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 41.1 uA, WL p-wells 35.9 uA, n-well 5.0 uA, decoder PNP 10.3 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 29.8 uA; the unselected row beside it at most 23 nA (schematic) |
 | crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
 | forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
+| wire along the row decoder's height, 23.5 fF a line | `tests/whatif/decoder_wire.patch` | tt: power 12.42 uW, power_traffic 13.10 uW, against 11.47 and 11.73 uW without it (schematic, `doc/records/decoder_wire.txt`) |
 | write with bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) | `signoff sim signoff/sram.toml limited --corner ss,fs` | write 58.1 ns (ss) and 68.2 ns (fs, 0 C), read access 59.0 and 53.1 ns; three sizings that met 30 ns broke the hold SNM at fs or the power row (`doc/records/write_body_limit.txt`, schematic) |
 
-Two results limit the design as it stands. The sense amplifier's offset sigma
+Three results limit the design as it stands. The sense amplifier's offset sigma
 exceeds 12 mV at five crossings with fast NMOS (up to 15.1 mV at ff with
 high-resistance poly), though the split at those corners is above 540 mV. The
 write rests on the forward body bias that the kit's models extrapolate: with
 the bodies held to the range where the models are valid, a write takes
 58.1 ns at ss and 68.2 ns at fs, 0 C, so `write_time_body_limited` is not
-met, and a read at ss takes 59.0 ns against 60 ns.
+met, and a read at ss takes 59.0 ns against 60 ns. The lines along the row
+decoder's height carry no wire estimate: with 23.5 fF on each, `power` gives
+12.42 uW and `power_traffic` 13.10 uW at tt against 12 uW, so the power rows
+are met only as the decoder's wire stands modelled; the gap is on
+`signoff/pending`.
 
 ## 5. CPU time
 
 The figures of section 2 come from the whole of `.ci/run` on a clean clone of
-commit e39794c with an empty HOME, which took 35 minutes (2082 s) of wall
+commit f74d503 with an empty HOME, which took 42 minutes (2538 s) of wall
 time on this 8-core machine and exited 0. The spec group of `signoff run
-signoff/sram.toml` took 1660 s and its planted faults 67 s; the spec group of
-`signoff run signoff/tile.toml` took 70 s. The five `macro` corners ran side
-by side and each took about 27 minutes. The same run on commit 79e73b7, which
-changed no netlist, took 2127 s and printed the same figures in both
-configurations. Earlier runs are listed below.
+signoff/sram.toml` took 2058 s and its planted faults 72 s; the spec group of
+`signoff run signoff/tile.toml` took 102 s. The `macro` corners ran side by
+side and took about 30 minutes each, and the `traffic` bench, 33 accesses
+at a step of at most 1 ns, took 19 minutes beside them. Earlier runs are
+listed below.
+
+The whole of `.ci/run` on a clean clone of commit e39794c took 35 minutes
+(2082 s), with 1660 s in the spec group of the sram configuration, 67 s in
+its planted faults and 70 s in the spec group of the tile. The same run on
+commit 79e73b7, which changed no netlist, took 2127 s and printed the same
+figures in both configurations.
 
 The whole of `.ci/run` on a clean clone of commit b76c820 with an empty HOME
 took 36 minutes (2180 s) of wall time on this 8-core machine. About 5 minutes
@@ -234,5 +256,5 @@ The sources are laid out as follows.
 | `sizing/` | gm/ID, mismatch and delay sweeps, and the tables they write |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `records/` | the configuration of the crossings runs, outside sign-off |
-| `tests/` | pytest cases, planted faults (`faults/`) and the what-if patch (`whatif/`) |
+| `tests/` | pytest cases, planted faults (`faults/`) and the what-if patches (`whatif/`) |
 | `doc/` | datasheet, design review table, design failures, crossings, records, the plots and `plots.py`, which draws them |
