@@ -42,7 +42,7 @@ XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.174 ps=0.89
 XNN2 S3 X2 FOOT VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.087 ps=1.78 pd=0.89       $ 0.6/0.15: as XNN3
 
 * Select, high on the chosen row while WLEN is up
-XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58      $ DT 8/0.35: XNP gate and p-well with XPK gate; its channel charge is what N0 swings and what pulls it below ground when WLEN falls
+XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58      $ DT 8/0.35: XNP gate and p-well with XPK gate; its gate is most of N0's load, and its channel charge pulls N0 below ground when WLEN falls
 XNS SEL N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds SEL of unselected rows against XPS off, 23 nA/um at fs 0 C
 XNF N0 SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   $ 0.84/0.35: holds N0 of the chosen row down while SEL is high
 XNSC SEL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: clears SEL within 1 ns after the access
@@ -125,7 +125,7 @@ QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
 * of eight stack gates.
 
 .subckt rowdec_foot X1 X0 FOOT VSS
-XNN1 FOOT X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58    $ 1/0.15, 1.8 V gate: twice the upper pair, as it sinks the row's N0 in series with it
+XNN1 FOOT X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58    $ 1/0.15, 1.8 V gate: in series under the upper pair; each A1 or A0 line carries two of them, so width here costs the lines little
 XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29     $ 1/0.15: as XNN1
 .ends rowdec_foot
 

@@ -251,7 +251,7 @@ The sources are laid out as follows.
 | `rtl/seq.sv` | access sequencer |
 | `model/` | real-number model `sram16x16.sv`, its testbench and the `model` bench (`bench.py`) |
 | `flow/` | the sequencer's stock OpenROAD flow (`run.py`), its constraints and power scripts |
-| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, `stim_*` are typed out by `stimulus.py`, and `standard_cells.py` types out the kit's `inv_1` with junction areas; `model/` holds the model's block decks, and `seq.py` runs the sequencer's bench (`seq_tb.sv`) and reset test (`seq_reset_tb.sv`) |
+| `benches/` | ngspice decks, one per bench; `seq_harness.inc` holds the sequencer in d_cosim, `power_macro.inc` the macro and supply averages that the `power` and `traffic` benches share, `stim_*` are typed out by `stimulus.py`, and `standard_cells.py` types out the kit's `inv_1` with junction areas; `model/` holds the model's block decks, and `seq.py` runs the sequencer's bench (`seq_tb.sv`) and reset test (`seq_reset_tb.sv`) |
 | `measure/` | post-processing of the benches that need more than `meas` |
 | `sizing/` | gm/ID, mismatch and delay sweeps, and the tables they write |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
