@@ -193,8 +193,10 @@ time on this 8-core machine and exited 0. The spec group of `signoff run
 signoff/sram.toml` took 2058 s and its planted faults 72 s; the spec group of
 `signoff run signoff/tile.toml` took 102 s. The `macro` corners ran side by
 side and took about 30 minutes each, and the `traffic` bench, 33 accesses
-at a step of at most 1 ns, took 19 minutes beside them. Earlier runs are
-listed below.
+at a step of at most 1 ns, took 19 minutes beside them. The same run on
+commit 5c2bcfe, which moved the lines that the power and traffic decks share
+into one include, took 45 minutes (2697 s), exited 0 and printed the same
+figures in both configurations. Earlier runs are listed below.
 
 The whole of `.ci/run` on a clean clone of commit e39794c took 35 minutes
 (2082 s), with 1660 s in the spec group of the sram configuration, 67 s in
