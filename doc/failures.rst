@@ -229,6 +229,14 @@ the one that stands in the netlists.
        pattern). PMOS pull-ups on VDD-level copies of the lines leaked 0.8 uA
        at ff, 70 C in hold, and a 0.42/0.15 stack let N0 dip to -0.29 V, where
        the column bench stopped at ff, 0 C (timestep too small)
+   * - rowdec
+     - With 23.5 fF of wire on each line along the decoder's height, power
+       12.42 uW and power_traffic 13.10 uW at tt (what-if record
+       ``doc/records/decoder_wire.txt``)
+     - Eight address lines, WLENB and WWLENB run 208 um at 1.8 V swing, and
+       no schematic holds their wire
+     - Not fixed: it needs those lines at VDD level or about 1.1 uW cut
+       elsewhere; listed on the pending list as decoder_wire
 
 2. Benches and logic
 ====================
