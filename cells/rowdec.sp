@@ -139,6 +139,26 @@ XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 p
 + WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15
 + VDD VSS
 
+* Wire of the lines that run the decoder's height
+* The decoder is not drawn. Each line runs 16 rows of 12.985 um at the
+* extracted bitline's 1.47 fF a row pitch, lumped to VSS.
+CWIRE_A0     S_A0     VSS 23.5f
+CWIRE_A1     S_A1     VSS 23.5f
+CWIRE_A2     S_A2     VSS 23.5f
+CWIRE_A3     S_A3     VSS 23.5f
+CWIRE_AB0    S_AB0    VSS 23.5f
+CWIRE_AB1    S_AB1    VSS 23.5f
+CWIRE_AB2    S_AB2    VSS 23.5f
+CWIRE_AB3    S_AB3    VSS 23.5f
+CWIRE_WLENB  S_WLENB  VSS 23.5f
+CWIRE_WWLENB S_WWLENB VSS 23.5f
+CWIRE_WLEN   WLEN     VSS 23.5f
+CWIRE_WWLEN  WWLEN    VSS 23.5f
+CWIRE_FOOT0  FOOT0    VSS 23.5f
+CWIRE_FOOT1  FOOT1    VSS 23.5f
+CWIRE_FOOT2  FOOT2    VSS 23.5f
+CWIRE_FOOT3  FOOT3    VSS 23.5f
+
 * Feet, by A1 and A0
 XFOOT0 S_AB1 S_AB0 FOOT0 VSS rowdec_foot
 XFOOT1 S_AB1 S_A0  FOOT1 VSS rowdec_foot

@@ -813,13 +813,10 @@ with the run that shows it.
 * Only the 4 x 4 tile is drawn. The rest of the array and the periphery are
   simulated as schematics with wire loads estimated from the extracted tile,
   so the hold current, power and pattern figures are schematic figures.
-* The lines along the row decoder's height (the eight address lines, WLENB,
-  WWLENB, the WLEN and WWLEN rails and the four feet, 208 um each) carry no
-  wire estimate. With 23.5 fF on each, the extracted bitline's wire over 16
-  rows, ``power`` gives 12.42 uW and ``power_traffic`` 13.10 uW at tt, against
-  12 uW, most of it on the 1.8 V cells that charge the wire to 1.8 V
-  (``doc/records/decoder_wire.txt``, schematic). The gap stands on the
-  pending list.
+* The lines along the row decoder's height carry 23.5 fF of wire each, the
+  extracted bitline's wire over 16 rows. With it ``power`` gives 12.42 uW
+  and ``power_traffic`` 13.10 uW at tt, against 12 uW (schematic); both rows
+  stand on the pending list.
 * The model's least resolvable split is the least split of its sense run
   (0.05 VDD), not a multiple of the amplifier's offset, and its word line is
   taken to fall as late after WLEN as it rises. Neither moves the read access

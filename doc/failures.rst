@@ -231,12 +231,12 @@ the one that stands in the netlists.
        the column bench stopped at ff, 0 C (timestep too small)
    * - rowdec
      - With 23.5 fF of wire on each line along the decoder's height, power
-       12.42 uW and power_traffic 13.10 uW at tt (what-if record
-       ``doc/records/decoder_wire.txt``)
+       12.42 uW and power_traffic 13.10 uW at tt (power and traffic benches
+       at tt, schematic)
      - Eight address lines, WLENB and WWLENB run 208 um at 1.8 V swing, and
        no schematic holds their wire
-     - Not fixed: it needs those lines at VDD level or about 1.1 uW cut
-       elsewhere; listed on the pending list as decoder_wire
+     - The wire estimate stands in cells/rowdec.sp; both power rows are on
+       the pending list until the decoder is mended
 
 2. Benches and logic
 ====================

@@ -170,7 +170,6 @@ target named, on the commit that its record names, and its record is under
 | forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 41.1 uA, WL p-wells 35.9 uA, n-well 5.0 uA, decoder PNP 10.3 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 29.8 uA; the unselected row beside it at most 23 nA (schematic) |
 | crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
 | forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
-| wire along the row decoder's height, 23.5 fF a line | `tests/whatif/decoder_wire.patch` | tt: power 12.42 uW, power_traffic 13.10 uW, against 11.47 and 11.73 uW without it (schematic, `doc/records/decoder_wire.txt`) |
 | write with bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) | `signoff sim signoff/sram.toml limited --corner ss,fs` | write 58.1 ns (ss) and 68.2 ns (fs, 0 C), read access 59.0 and 53.1 ns; three sizings that met 30 ns broke the hold SNM at fs or the power row (`doc/records/write_body_limit.txt`, schematic) |
 
 Three results limit the design as it stands. The sense amplifier's offset sigma
