@@ -46,7 +46,7 @@ Xbuffers
 VSAE  SAE_BUFFER  SAE  0
 VWDEN WDEN_BUFFER WDEN 0
 
-Xdecoder S_A0 S_A1 S_A2 S_A3 S_AB0 S_AB1 S_AB2 S_AB3 WLEN WWLEN S_WLENB S_WWLENB
+Xdecoder S_A0 S_A1 S_A2 S_A3 S_AB0 S_AB1 S_AB2 S_AB3 WLEN WWLEN S_WLENB
 + WL0 WL1_DECODER WL2_DECODER WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1_DECODER WWL2_DECODER WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WWLB0 WWLB1_DECODER WWLB2_DECODER WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15

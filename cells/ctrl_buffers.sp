@@ -6,8 +6,9 @@
 * with about 1.2 V of overdrive. The pull-down takes the 1.8 V complement.
 * Both edges are therefore strong at every corner, and in hold each line is
 * held by an NMOS with 1.8 V on its gate. No PMOS sits in this block.
-* The address lines and the enable complements go to rowdec at 1.8 V and do
-* not pass through here.
+* The address lines go to rowdec at 1.8 V and do not pass through here.
+* S_WLENB drives the WLEN rail's pull-down here and, at 1.8 V, the clear
+* devices of every row in rowdec.
 
 * ------------------------------------------------------------------------------
 * Data bit
@@ -15,15 +16,25 @@
 * OUT drives the data input of one write driver, about 25 fF.
 
 .subckt ctrl_buffers_bit IN INB OUT VDD VSS
-XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: D settles well inside the 12.5 ns before WDEN; half the 1.8 V gate load of 2/0.15
-XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: 1.8 V gate, so D falls as fast as it rises
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15: D settles well inside the 12.5 ns before WDEN; at 1/0.15 the data cells drew 0.08 uW more at tt (power bench)
+XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15: 1.8 V gate, so D falls as fast as it rises
 .ends ctrl_buffers_bit
+
+* ------------------------------------------------------------------------------
+* Precharge enable
+* ------------------------------------------------------------------------------
+* OUT drives the gates of 16 precharge stages, about 0.2 pF.
+
+.subckt ctrl_buffers_pre IN INB OUT VDD VSS
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: PRE_B up from 10 to 90 % in 0.26 ns at ss (column bench)
+XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ 1/0.15: 1.8 V gate, PRE_B down in 0.15 ns at ss
+.ends ctrl_buffers_pre
 
 * ------------------------------------------------------------------------------
 * Column enable
 * ------------------------------------------------------------------------------
 * OUT drives 16 columns. SAE carries about 1.4 pF (16 sense amplifiers and
-* their forward-biased p-wells), PRE_B and WDEN less.
+* their forward-biased p-wells), WDEN less.
 
 .subckt ctrl_buffers_enable IN INB OUT VDD VSS
 XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: SAE at 50 % 0.86 ns after h3 at ss in the column bench (bridge included)
@@ -39,7 +50,7 @@ XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 
 .subckt ctrl_buffers_rail IN INB OUT VDD VSS
 XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: WL at 90 % 8.9 ns after h1 at ss (column bench), 0.18 uW under 8/0.15 at tt (power bench)
-XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: 1.8 V gate; the old LVT pull-down with a VDD gate needed 48/0.35
+XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.15: 1.8 V gate; XNWC and XNWR clear the word lines, so the rail need not carry them down. At 4/0.15 here and in the precharge enable the 1.8 V cells drew 0.17 uW more at tt (power bench)
 .ends ctrl_buffers_rail
 
 * ------------------------------------------------------------------------------
@@ -72,7 +83,7 @@ XD14 S_D14 S_DB14 D14 VDD VSS ctrl_buffers_bit
 XD15 S_D15 S_DB15 D15 VDD VSS ctrl_buffers_bit
 
 * Column enables
-XPRE S_PRE_B S_PRE   PRE_B VDD VSS ctrl_buffers_enable
+XPRE S_PRE_B S_PRE   PRE_B VDD VSS ctrl_buffers_pre
 XWDE S_WDEN  S_WDENB WDEN  VDD VSS ctrl_buffers_enable
 XSAE S_SAE   S_SAEB  SAE   VDD VSS ctrl_buffers_enable
 

@@ -7,13 +7,19 @@
 * old and the new row's N0 switch in an access. With the pull-ups on the rail,
 * N0 of the 15 other rows rose and fell with it, and the rail drew 0.31 uW
 * more at tt (split power run).
-* The address lines (both polarities) and the enable complements WLENB and
-* WWLENB are the sequencer's 1.8 V outputs. A 1.8 V gate is the only thing
-* that makes an NMOS strong at 0.55 V and 0 C, and the NAND4 stack must hold
-* N0 of the chosen row low while the rail steps up under it.
+* The address lines (both polarities) and the enable complement WLENB are the
+* sequencer's 1.8 V outputs. A 1.8 V gate is the only thing that makes an
+* NMOS strong at 0.55 V and 0 C: an LVT 2/0.15 with its gate at VDD passes
+* 0.03 uA/um at ss, 0 C, against 35 uA for a 0.42/0.15 with a 1.8 V gate.
+* The NAND4 stack must hold N0 of the chosen row low while the rail steps up
+* under it.
 * The NAND4 is NMOS only, so it is also the level shifter. Its pull-ups are
 * source followers from VDD on the complements of the stack's lines, which
 * keeps it static and leaves only minimum gates on the 1.8 V address lines.
+* The 16 NAND4 and the four feet sit in one block at the foot of the
+* decoder, so the address lines stay inside that block and each N0 runs up
+* to its row at VDD level. Along the height, only WLENB swings 1.8 V, and
+* WLENB also clears WWL, so WWLENB stops at ctrl_buffers.
 * PMOS pull-ups on VDD-level copies of the lines would leak 0.8 uA at ff,
 * 70 C through the chosen row in hold.
 * DT marks a dynamic-threshold device, body tied to its gate. Its body
@@ -24,22 +30,30 @@
 * the power bench.
 
 * ------------------------------------------------------------------------------
-* One row
+* NAND4 of one row
 * ------------------------------------------------------------------------------
 * X3 and X2 are the true or complement lines of A3 and A2 that select this
-* row, XB3..XB0 the complements of all four of its lines, and FOOT the shared
-* lower half of its NAND4 stack.
+* row, XB3 and XB2 their complements, and FOOT the shared lower half of its
+* NAND4 stack. A row whose A3 and A2 match takes N0 from its foot through
+* the upper pair, which passes the full VDD with 1.8 V on its gates, so the
+* pull-ups on A1 and A0 sit in the foot.
 
-.subckt rowdec_row X3 X2 XB3 XB2 XB1 XB0 FOOT WLEN WWLEN WLENB WWLENB WL WWL WWLB VDD VSS
-
+.subckt rowdec_nand X3 X2 XB3 XB2 FOOT N0 VDD VSS
 * NAND4 on VDD
-XNU0 VDD XB0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15 follower, 1.8 V gate: old row's N0 at 90 % 1.7 ns after the capture at ss (column bench)
-XNU1 VDD XB1 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
-XNU2 VDD XB2 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
-XNU3 VDD XB3 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU0
+XNU2 VDD XB2 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15 follower, 1.8 V gate: old row's N0 at 90 % 1.6 ns after the capture at ss (column bench)
+XNU3 VDD XB3 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ 0.42/0.15: as XNU2
 * Stack nodes share diffusion, so their areas are half a contact.
-XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.174 ps=0.89 pd=1.78         $ 0.6/0.15, 1.8 V gate: holds N0 of the chosen row under the rail step, and within 0.18 V of ground when WLEN falls at ff 0 C (column bench)
+XNN3 N0 X3 S3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.174 ps=0.89 pd=1.78         $ 0.6/0.15, 1.8 V gate: holds N0 of the chosen row under the rail step, and within 0.14 V of ground when WLEN falls at ff 0 C (column bench)
 XNN2 S3 X2 FOOT VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.087 ps=1.78 pd=0.89       $ 0.6/0.15: as XNN3
+
+.ends rowdec_nand
+
+* ------------------------------------------------------------------------------
+* Drivers of one row
+* ------------------------------------------------------------------------------
+* N0 is low on the chosen row.
+
+.subckt rowdec_row N0 WLEN WWLEN WLENB WL WWL WWLB VDD VSS
 
 * Select, high on the chosen row while WLEN is up
 XPS SEL N0 WLEN N0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58      $ DT 8/0.35: XNP gate and p-well with XPK gate; its gate is most of N0's load, and its channel charge pulls N0 below ground when WLEN falls
@@ -53,15 +67,15 @@ DSEL SELW VDD patchwell_pw2dn area=32 pj=24                                     
 XPK GB SEL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: returns GB to VDD after the access, on in hold
 
 * Word-line drivers on the WLEN and WWLEN rails
-* XNWC and XNWR clear the word lines as soon as the enable complements rise.
+* XNWC and XNWR clear the word lines as soon as WLENB rises.
 * The falling rail pulls GB to about -0.3 V, and XPK brings it back to VDD
 * only some 20 ns later, so XNW alone left WL at 0.19 V 5 ns after SAE at ss.
-XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58      $ DT 24/0.35: 240 fF word line at 90 % 6.2 ns after h1 at ss with lumped rows, 7.4 ns at 16/0.35; own source in this row's GB n-well
-XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58        $ 6/0.35: holds WL of the other rows during an access; at 2/0.35 the power bench at tt did not end in 20 minutes
+XPW WL GB WLEN GB sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58      $ DT 16/0.35: WL at 90 % 10.0 ns after h1 at ss (column bench), 9.7 ns at 24/0.35, which with XPWW at 20/0.35 took 0.31 uW more at tt (power bench); own source in this row's GB n-well
+XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 4/0.35: holds WL of the other rows during an access, a gate on GB; at 2/0.35 the power bench at tt did not end in 20 minutes
 XNWC WL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: WL under 2 mV 5 ns after SAE at ss (column bench), for 0.15 uW more on the 1.8 V cells at tt
-XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58      $ DT 20/0.35: WWL of 16 cells is about 290 fF; own source in this row's GB n-well
-XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58       $ 6/0.35: as XNW
-XNWR WWL WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write and holds it during reads
+XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58      $ DT 14/0.35: WWL of 16 cells is about 290 fF; write 29.4 ns at sf, 0 C (column bench), over 30 ns at 10/0.35; own source in this row's GB n-well
+XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: as XNW
+XNWR WWL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write; in a read WWL rests at 0 V behind XPWW with the WWLEN rail at 0 V
 
 * Row n-well
 * XNWB is a DTMOS in the row's WWL p-well, as MN1 to MN4 of the cell. WWL
@@ -98,10 +112,10 @@ QWWL_VSS  VDD WWL  VSS   rowdec_npn area=4.64   $ XNWB source
 QWWL_WWLB VDD WWL  WWLB  rowdec_npn area=4.64   $ XNWB drain
 QN0_WLEN  VSS N0   WLEN  rowdec_pnp area=2.32   $ XPS source
 QN0_SEL   VSS N0   SEL   rowdec_pnp area=2.32   $ XPS drain
-QGB_WLEN  VSS GB   WLEN  rowdec_pnp area=6.96   $ XPW source
-QGB_WL    VSS GB   WL    rowdec_pnp area=6.96   $ XPW drain
-QGB_WWLEN VSS GB   WWLEN rowdec_pnp area=5.8    $ XPWW source
-QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
+QGB_WLEN  VSS GB   WLEN  rowdec_pnp area=4.64   $ XPW source
+QGB_WL    VSS GB   WL    rowdec_pnp area=4.64   $ XPW drain
+QGB_WWLEN VSS GB   WWLEN rowdec_pnp area=4.06   $ XPWW source
+QGB_WWL   VSS GB   WWL   rowdec_pnp area=4.06   $ XPWW drain
 
 .model rowdec_npn npn
 + is  = 4.009e-18   bf  = 38.69     nf  = 1.0394    vaf = 100
@@ -121,10 +135,13 @@ QGB_WWL   VSS GB   WWL   rowdec_pnp area=5.8    $ XPWW drain
 * Shared foot
 * ------------------------------------------------------------------------------
 * The lower half of the NAND4 stack, on A1 and A0, serves the four rows with
-* the same A1 and A0, so each of those lines carries two foot gates in place
-* of eight stack gates.
+* the same A1 and A0, so each of those lines carries two foot gates and two
+* follower gates in place of eight stack gates and eight followers. FOOT is
+* a static NAND2 output: low when A1 and A0 match, else at VDD.
 
-.subckt rowdec_foot X1 X0 FOOT VSS
+.subckt rowdec_foot X1 X0 XB1 XB0 FOOT VDD VSS
+XNU1 VDD XB1 FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15 follower, 1.8 V gate: minimum gate on the address line
+XNU0 VDD XB0 FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15: as XNU1
 XNN1 FOOT X1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.145 ad=0.29 ps=1.29 pd=2.58    $ 1/0.15, 1.8 V gate: in series under the upper pair; each A1 or A0 line carries two of them, so width here costs the lines little
 XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 pd=1.29     $ 1/0.15: as XNN1
 .ends rowdec_foot
@@ -133,54 +150,89 @@ XNN0 S1 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.145 ps=2.58 p
 * Decoder
 * ------------------------------------------------------------------------------
 
-.subckt rowdec S_A0 S_A1 S_A2 S_A3 S_AB0 S_AB1 S_AB2 S_AB3 WLEN WWLEN S_WLENB S_WWLENB
+.subckt rowdec S_A0 S_A1 S_A2 S_A3 S_AB0 S_AB1 S_AB2 S_AB3 WLEN WWLEN S_WLENB
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15
 + VDD VSS
 
-* Wire of the lines that run the decoder's height
-* The decoder is not drawn. Each line runs 16 rows of 12.985 um at the
-* extracted bitline's 1.47 fF a row pitch, lumped to VSS.
-CWIRE_A0     S_A0     VSS 23.5f
-CWIRE_A1     S_A1     VSS 23.5f
-CWIRE_A2     S_A2     VSS 23.5f
-CWIRE_A3     S_A3     VSS 23.5f
-CWIRE_AB0    S_AB0    VSS 23.5f
-CWIRE_AB1    S_AB1    VSS 23.5f
-CWIRE_AB2    S_AB2    VSS 23.5f
-CWIRE_AB3    S_AB3    VSS 23.5f
+* Wire
+* The decoder is not drawn. A line along its 16 rows of 12.985 um takes the
+* extracted bitline's 1.47 fF a row pitch, 23.5 fF. The NAND4 block is 16
+* gates of about 2.5 um, so its lines run 40 um (4.6 fF). N0 of row k runs
+* k + 1 pitches from the block.
+CWIRE_A0     S_A0     VSS 4.6f
+CWIRE_A1     S_A1     VSS 4.6f
+CWIRE_A2     S_A2     VSS 4.6f
+CWIRE_A3     S_A3     VSS 4.6f
+CWIRE_AB0    S_AB0    VSS 4.6f
+CWIRE_AB1    S_AB1    VSS 4.6f
+CWIRE_AB2    S_AB2    VSS 4.6f
+CWIRE_AB3    S_AB3    VSS 4.6f
+CWIRE_FOOT0  FOOT0    VSS 4.6f
+CWIRE_FOOT1  FOOT1    VSS 4.6f
+CWIRE_FOOT2  FOOT2    VSS 4.6f
+CWIRE_FOOT3  FOOT3    VSS 4.6f
 CWIRE_WLENB  S_WLENB  VSS 23.5f
-CWIRE_WWLENB S_WWLENB VSS 23.5f
 CWIRE_WLEN   WLEN     VSS 23.5f
 CWIRE_WWLEN  WWLEN    VSS 23.5f
-CWIRE_FOOT0  FOOT0    VSS 23.5f
-CWIRE_FOOT1  FOOT1    VSS 23.5f
-CWIRE_FOOT2  FOOT2    VSS 23.5f
-CWIRE_FOOT3  FOOT3    VSS 23.5f
+CWIRE_N0_0  N0_0  VSS 1.47f
+CWIRE_N0_1  N0_1  VSS 2.94f
+CWIRE_N0_2  N0_2  VSS 4.41f
+CWIRE_N0_3  N0_3  VSS 5.88f
+CWIRE_N0_4  N0_4  VSS 7.35f
+CWIRE_N0_5  N0_5  VSS 8.82f
+CWIRE_N0_6  N0_6  VSS 10.29f
+CWIRE_N0_7  N0_7  VSS 11.76f
+CWIRE_N0_8  N0_8  VSS 13.23f
+CWIRE_N0_9  N0_9  VSS 14.70f
+CWIRE_N0_10 N0_10 VSS 16.17f
+CWIRE_N0_11 N0_11 VSS 17.64f
+CWIRE_N0_12 N0_12 VSS 19.11f
+CWIRE_N0_13 N0_13 VSS 20.58f
+CWIRE_N0_14 N0_14 VSS 22.05f
+CWIRE_N0_15 N0_15 VSS 23.52f
 
-* Feet, by A1 and A0
-XFOOT0 S_AB1 S_AB0 FOOT0 VSS rowdec_foot
-XFOOT1 S_AB1 S_A0  FOOT1 VSS rowdec_foot
-XFOOT2 S_A1  S_AB0 FOOT2 VSS rowdec_foot
-XFOOT3 S_A1  S_A0  FOOT3 VSS rowdec_foot
+* Feet, by A1 and A0: the stack's lines, then their complements
+XFOOT0 S_AB1 S_AB0 S_A1  S_A0  FOOT0 VDD VSS rowdec_foot
+XFOOT1 S_AB1 S_A0  S_A1  S_AB0 FOOT1 VDD VSS rowdec_foot
+XFOOT2 S_A1  S_AB0 S_AB1 S_A0  FOOT2 VDD VSS rowdec_foot
+XFOOT3 S_A1  S_A0  S_AB1 S_AB0 FOOT3 VDD VSS rowdec_foot
 
-* Rows: the lines of A3 and A2, the complements of A3 to A0, the foot
-XROW0  S_AB3  S_AB2  S_A3   S_A2   S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL0   WWL0  WWLB0  VDD VSS rowdec_row
-XROW1  S_AB3  S_AB2  S_A3   S_A2   S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL1   WWL1  WWLB1  VDD VSS rowdec_row
-XROW2  S_AB3  S_AB2  S_A3   S_A2   S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL2   WWL2  WWLB2  VDD VSS rowdec_row
-XROW3  S_AB3  S_AB2  S_A3   S_A2   S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL3   WWL3  WWLB3  VDD VSS rowdec_row
-XROW4  S_AB3  S_A2   S_A3   S_AB2  S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL4   WWL4  WWLB4  VDD VSS rowdec_row
-XROW5  S_AB3  S_A2   S_A3   S_AB2  S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL5   WWL5  WWLB5  VDD VSS rowdec_row
-XROW6  S_AB3  S_A2   S_A3   S_AB2  S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL6   WWL6  WWLB6  VDD VSS rowdec_row
-XROW7  S_AB3  S_A2   S_A3   S_AB2  S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL7   WWL7  WWLB7  VDD VSS rowdec_row
-XROW8  S_A3   S_AB2  S_AB3  S_A2   S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL8   WWL8  WWLB8  VDD VSS rowdec_row
-XROW9  S_A3   S_AB2  S_AB3  S_A2   S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL9   WWL9  WWLB9  VDD VSS rowdec_row
-XROW10 S_A3   S_AB2  S_AB3  S_A2   S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL10  WWL10 WWLB10 VDD VSS rowdec_row
-XROW11 S_A3   S_AB2  S_AB3  S_A2   S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL11  WWL11 WWLB11 VDD VSS rowdec_row
-XROW12 S_A3   S_A2   S_AB3  S_AB2  S_A1   S_A0   FOOT0 WLEN WWLEN S_WLENB S_WWLENB WL12  WWL12 WWLB12 VDD VSS rowdec_row
-XROW13 S_A3   S_A2   S_AB3  S_AB2  S_A1   S_AB0  FOOT1 WLEN WWLEN S_WLENB S_WWLENB WL13  WWL13 WWLB13 VDD VSS rowdec_row
-XROW14 S_A3   S_A2   S_AB3  S_AB2  S_AB1  S_A0   FOOT2 WLEN WWLEN S_WLENB S_WWLENB WL14  WWL14 WWLB14 VDD VSS rowdec_row
-XROW15 S_A3   S_A2   S_AB3  S_AB2  S_AB1  S_AB0  FOOT3 WLEN WWLEN S_WLENB S_WWLENB WL15  WWL15 WWLB15 VDD VSS rowdec_row
+* NAND4: the lines of A3 and A2, their complements, the foot
+XNAND0 S_AB3 S_AB2 S_A3 S_A2 FOOT0 N0_0 VDD VSS rowdec_nand
+XNAND1 S_AB3 S_AB2 S_A3 S_A2 FOOT1 N0_1 VDD VSS rowdec_nand
+XNAND2 S_AB3 S_AB2 S_A3 S_A2 FOOT2 N0_2 VDD VSS rowdec_nand
+XNAND3 S_AB3 S_AB2 S_A3 S_A2 FOOT3 N0_3 VDD VSS rowdec_nand
+XNAND4 S_AB3 S_A2 S_A3 S_AB2 FOOT0 N0_4 VDD VSS rowdec_nand
+XNAND5 S_AB3 S_A2 S_A3 S_AB2 FOOT1 N0_5 VDD VSS rowdec_nand
+XNAND6 S_AB3 S_A2 S_A3 S_AB2 FOOT2 N0_6 VDD VSS rowdec_nand
+XNAND7 S_AB3 S_A2 S_A3 S_AB2 FOOT3 N0_7 VDD VSS rowdec_nand
+XNAND8 S_A3 S_AB2 S_AB3 S_A2 FOOT0 N0_8 VDD VSS rowdec_nand
+XNAND9 S_A3 S_AB2 S_AB3 S_A2 FOOT1 N0_9 VDD VSS rowdec_nand
+XNAND10 S_A3 S_AB2 S_AB3 S_A2 FOOT2 N0_10 VDD VSS rowdec_nand
+XNAND11 S_A3 S_AB2 S_AB3 S_A2 FOOT3 N0_11 VDD VSS rowdec_nand
+XNAND12 S_A3 S_A2 S_AB3 S_AB2 FOOT0 N0_12 VDD VSS rowdec_nand
+XNAND13 S_A3 S_A2 S_AB3 S_AB2 FOOT1 N0_13 VDD VSS rowdec_nand
+XNAND14 S_A3 S_A2 S_AB3 S_AB2 FOOT2 N0_14 VDD VSS rowdec_nand
+XNAND15 S_A3 S_A2 S_AB3 S_AB2 FOOT3 N0_15 VDD VSS rowdec_nand
+
+* Rows
+XROW0  N0_0 WLEN WWLEN S_WLENB WL0 WWL0 WWLB0 VDD VSS rowdec_row
+XROW1  N0_1 WLEN WWLEN S_WLENB WL1 WWL1 WWLB1 VDD VSS rowdec_row
+XROW2  N0_2 WLEN WWLEN S_WLENB WL2 WWL2 WWLB2 VDD VSS rowdec_row
+XROW3  N0_3 WLEN WWLEN S_WLENB WL3 WWL3 WWLB3 VDD VSS rowdec_row
+XROW4  N0_4 WLEN WWLEN S_WLENB WL4 WWL4 WWLB4 VDD VSS rowdec_row
+XROW5  N0_5 WLEN WWLEN S_WLENB WL5 WWL5 WWLB5 VDD VSS rowdec_row
+XROW6  N0_6 WLEN WWLEN S_WLENB WL6 WWL6 WWLB6 VDD VSS rowdec_row
+XROW7  N0_7 WLEN WWLEN S_WLENB WL7 WWL7 WWLB7 VDD VSS rowdec_row
+XROW8  N0_8 WLEN WWLEN S_WLENB WL8 WWL8 WWLB8 VDD VSS rowdec_row
+XROW9  N0_9 WLEN WWLEN S_WLENB WL9 WWL9 WWLB9 VDD VSS rowdec_row
+XROW10 N0_10 WLEN WWLEN S_WLENB WL10 WWL10 WWLB10 VDD VSS rowdec_row
+XROW11 N0_11 WLEN WWLEN S_WLENB WL11 WWL11 WWLB11 VDD VSS rowdec_row
+XROW12 N0_12 WLEN WWLEN S_WLENB WL12 WWL12 WWLB12 VDD VSS rowdec_row
+XROW13 N0_13 WLEN WWLEN S_WLENB WL13 WWL13 WWLB13 VDD VSS rowdec_row
+XROW14 N0_14 WLEN WWLEN S_WLENB WL14 WWL14 WWLB14 VDD VSS rowdec_row
+XROW15 N0_15 WLEN WWLEN S_WLENB WL15 WWL15 WWLB15 VDD VSS rowdec_row
 
 .ends rowdec

@@ -233,10 +233,38 @@ the one that stands in the netlists.
      - With 23.5 fF of wire on each line along the decoder's height, power
        12.42 uW and power_traffic 13.10 uW at tt (power and traffic benches
        at tt, schematic)
-     - Eight address lines, WLENB and WWLENB run 208 um at 1.8 V swing, and
-       no schematic holds their wire
-     - The wire estimate stands in cells/rowdec.sp; both power rows are on
-       the pending list until the decoder is mended
+     - Eight address lines, WLENB and WWLENB ran 208 um at 1.8 V swing, so
+       the 1.8 V cells charged that wire to 1.8 V at every change
+     - The 16 NAND4 and the four feet sit in one block at the decoder's foot,
+       so the address lines run 40 um and each N0 runs up to its row at VDD
+       level; XNWR takes WLENB, so WWLENB stops at ctrl_buffers (12.09 and
+       12.46 uW). Then the A1 and A0 followers moved into the feet, XPW
+       16/0.35, XPWW 14/0.35, XNW and XNWW 4/0.35, the precharge enable and
+       the data stages 1/0.15 and 0.42/0.15, the rails' pull-downs 2/0.15:
+       11.37 and 11.73 uW (schematic)
+   * - rowdec
+     - WL at 318 mV 5 ns after SAE at ss (limit 30 mV) with WLENB and
+       WWLENB at VDD level and LVT 1/0.15 and 2/0.15 clears
+     - An LVT 2/0.15 NMOS with its gate at 0.55 V passes 0.03 uA/um at ss,
+       0 C, against 35 uA for a 0.42/0.15 with a 1.8 V gate
+     - Left out: WLENB stays a 1.8 V line with 0.42/0.15 clears
+   * - rowdec
+     - Write 30.5 to 31.7 ns at sf, 0 C (limit 30 ns) with XPWW at 10/0.35
+     - WWL rises too slowly for the cell's slow PMOS pull-up to finish
+     - XPWW stays at 14/0.35 (29.4 ns)
+   * - sense_amp
+     - Offset sigma 12.7 mV over 40 samples at tt (limit 12 mV) with the
+       p-well fed through 88 kOhm, which saved 0.14 uW at tt and cost 2.5 ns
+       of read access at ss
+     - A weaker forward bias at the decision
+     - Left out: the feed stays at 44 kOhm (11.1 mV)
+   * - write_driver
+     - No write of the second cell completed at fs, 0 C on the limited bench
+       with the p-well fed through 176 kOhm, which saved 0.13 uW at tt; the
+       write at ss rose from 25.3 to 27.5 ns
+     - A slower p-well under the bodies limited to 0.3 V
+     - Left out: the feed stays at 88 kOhm, since it made the listed miss
+       write_time_body_limited worse
 
 2. Benches and logic
 ====================
