@@ -9,8 +9,9 @@
 * more at tt (split power run).
 * The address lines (both polarities) and the enable complement WLENB are the
 * sequencer's 1.8 V outputs. A 1.8 V gate is the only thing that makes an
-* NMOS strong at 0.55 V and 0 C: an LVT 2/0.15 with its gate at VDD passes
-* 0.03 uA/um at ss, 0 C, against 35 uA for a 0.42/0.15 with a 1.8 V gate.
+* NMOS strong at 0.55 V and 0 C: with 0.1 V across it at ss, 0 C, an LVT
+* NMOS of 0.15 um length passes 0.03 uA/um with its gate at 0.55 V, and a
+* 0.42/0.15 passes 35 uA with its gate at 1.8 V.
 * The NAND4 stack must hold N0 of the chosen row low while the rail steps up
 * under it.
 * The NAND4 is NMOS only, so it is also the level shifter. Its pull-ups are
