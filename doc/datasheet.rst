@@ -25,9 +25,12 @@ the storage nodes stay decoupled and the read margin equals the hold margin.
 
 The periphery is a static 4-to-16 NAND row decoder with WL, WWL and WWLB
 drivers, a PMOS precharge and equalizer, an NMOS write driver and a
-StrongARM sense amplifier with an output latch in each column. The access
-sequencer (``rtl/seq.sv``) runs on the 1.8 V digital rail (VDIG). It turns a
-40 MHz clock into the precharge, word-line, write and sense phases. Each of
+StrongARM sense amplifier with an output latch in each column. The
+decoder's 16 NAND4 gates sit in one block at its foot, where the 1.8 V
+address lines end, and each row's select runs up to its drivers at VDD
+level. The access sequencer (``rtl/seq.sv``) runs on the 1.8 V digital rail
+(VDIG). It turns a 40 MHz clock into the precharge, word-line, write and
+sense phases. Each of
 the 50 lines into the macro (A, D and the five enables, each with its
 complement) is driven by its own kit ``inv_1`` cell from the sequencer's
 logic, which forms both polarities, and the power figures hold for that
@@ -41,7 +44,7 @@ The blocks and the signals between them are shown below.
 
     CLK RST_N CS WE A[3:0] D[15:0]              (VDIG, 1.8 V)
       |
-    +-v--------------------+  A_Q and complements, WLENB, WWLENB
+    +-v--------------------+  A_Q and complements, WLENB
     | sequencer seq.sv     |-------------------------------------+
     | inv_1 output cells   |                                     |
     +----------+-----------+                                     v
@@ -190,19 +193,19 @@ VDD/2 53.9 ns after the capture edge.
 
 The write of row 1 from the same run is shown below. WWL and WL rise after
 h1, the write driver holds BLB12 low, and the cell's low node reaches 90 % of
-VDD 24.7 ns after WWL.
+VDD 25.3 ns after WWL.
 
 .. image:: plot_write_ss.png
 
 At the end of each phase WL and WWL are cleared by an NMOS with the 1.8 V
-complement of their rail's enable on its gate, so they are below 2 mV at SAE
+WLENB on its gate, so they are below 2 mV at SAE
 plus 5 ns and at each precharge opening (design review finding E6).
 
 4. Electrical characteristics
 =============================
 
 Every figure below comes from ``signoff run signoff/sram.toml`` or
-``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit f74d503 on a clean
+``signoff run signoff/tile.toml`` in the ``.ci/run`` of commit 2b3829e on a clean
 clone, unless its row names another run. The corners are tt (0.60 V, 27 C),
 ss (0.55 V, 0 C), ff (0.65 V, 70 C), sf (fast NMOS, slow PMOS, 0.55 V, 70 C)
 and fs (slow NMOS, fast PMOS, 0.55 V, 0 C). The source says whether a figure
@@ -246,7 +249,7 @@ The rows of the specification are listed in this table.
    * - ``write_time``
      - WWL at VDD/2 to the low node at 0.9 VDD
      - 30 ns max
-     - 24.7 ns
+     - 25.3 ns
      - ss
      - extracted tile
      - ``column``
@@ -275,14 +278,14 @@ The rows of the specification are listed in this table.
      - Reads and writes alternating at 5 MHz as W0 R1 W1 R0 W2 R3 W3 R2
        (0xAAAA, 0x5555), VDD plus the 1.8 V output cells
      - 12 uW max
-     - 11.47 uW
+     - 11.37 uW
      - tt
      - schematic
      - ``power``
    * - ``model_read``
      - Model read access against the transistors
      - 15 % max
-     - 1.12 % at most (sf); 0.53 to 1.12 % at the five corners
+     - 1.10 % at most (sf); 0.50 to 1.10 % at the five corners
      - every corner
      - model against extracted tile
      - ``model``
@@ -360,7 +363,7 @@ The design adds the rows below to the specification's.
    * - ``read_split_column``
      - Least split toward the stored bit at SAE in the column bench
      - 72 mV min
-     - 195.9 mV (ss), 119.6 mV (fs)
+     - 199.0 mV (ss), 121.5 mV (fs)
      - ss fs
      - extracted tile
      - ``column``
@@ -411,7 +414,7 @@ The design adds the rows below to the specification's.
    * - ``write_time_cold_sf``
      - Write time at sf, 0 C
      - 30 ns max
-     - 28.5 ns
+     - 29.4 ns
      - sf, 0 C
      - extracted tile
      - ``column``
@@ -427,14 +430,14 @@ The design adds the rows below to the specification's.
      - Highest WL or WWL at each capture, at SAE plus 5 ns and at each
        fall of PRE_B
      - 30 mV max
-     - 1.3 mV
+     - 1.2 mV
      - ss
      - extracted tile
      - ``column``
    * - ``word_line_left_cold_sf``
      - As above at sf, 0 C
      - 30 mV max
-     - 0.8 mV
+     - 0.6 mV
      - sf, 0 C
      - extracted tile
      - ``column``
@@ -553,42 +556,42 @@ Its agreement at each corner is given in this table (``model`` bench, CI run).
      - Hold, model and transistors (uA)
    * - tt
      - 43.713
-     - 44.065
-     - 0.798
+     - 44.062
+     - 0.793
      - 600 (VDD)
-     - 595.9
-     - 0.008909, 0.008910
+     - 595.2
+     - 0.008878, 0.008879
    * - ss
-     - 53.608
-     - 53.895
-     - 0.532
-     - 201.2
-     - 195.9
-     - 0.002976, 0.002976
+     - 53.607
+     - 53.874
+     - 0.496
+     - 202.0
+     - 199.0
+     - 0.002950, 0.002950
    * - ff
      - 41.002
-     - 41.408
-     - 0.981
+     - 41.393
+     - 0.946
      - 650 (VDD)
-     - 603.2
-     - 0.765503, 0.765510
+     - 602.4
+     - 0.765355, 0.765363
    * - sf
      - 44.728
-     - 45.234
-     - 1.118
+     - 45.224
+     - 1.096
      - 550 (VDD)
-     - 534.9
-     - 0.039132, 0.039133
+     - 535.1
+     - 0.039049, 0.039049
    * - fs
-     - 53.214
-     - 53.559
-     - 0.644
-     - 137.0
-     - 119.6
-     - 0.097001, 0.097001
+     - 53.212
+     - 53.527
+     - 0.589
+     - 138.0
+     - 121.5
+     - 0.096975, 0.096975
 
 The read access of the model differs from the transistors' by at most
-1.12 %. The model's split reads high at fs (137 against 120 mV), because its
+1.10 %. The model's split reads high at fs (138 against 122 mV), because its
 read current is taken from the schematic cell while the reference reads the
 extracted tile. The amplifier's delay hardly depends on the split
 (:math:`\tau` of 0.12 to 0.34 ns), so the error does not reach the access
@@ -647,12 +650,12 @@ stopped and with it running.
      - Macro's 1.8 V output cells
      - Sequencer, VDIG
    * - Accesses at 5 MHz, tt (``power`` pattern)
-     - 10.05 uW
-     - 1.42 uW
+     - 9.76 uW
+     - 1.61 uW
      - 135.4 uW (117.6 uW with gate-level activity)
    * - Accesses at 5 MHz, a new row at every access, tt (``traffic``)
-     - 10.19 uW
-     - 1.54 uW
+     - 9.91 uW
+     - 1.81 uW
      - not run
    * - Idle, clock running, CS low, tt
      - hold figure below
@@ -685,7 +688,7 @@ The macro's hold current over temperature at ff and 0.65 V is shown below
 The power with alternating writes and reads at every corner is shown below
 (``make power-record``, schematic). Only tt is held to the 12 uW limit. At ff,
 70 C and 0.65 V the forward-biased wells of the written row carry most of
-the 30.9 uW.
+the 29.1 uW.
 
 .. image:: plot_power.png
 
@@ -719,7 +722,7 @@ shows (schematic).
      - Bodies limited
    * - Write time
      - ss
-     - 24.7 ns (extracted tile, ``column``)
+     - 25.3 ns (extracted tile, ``column``)
      - 58.1 ns (``limited``)
    * - Write time
      - fs, 0 C
@@ -746,9 +749,9 @@ an output stage. Silicon must confirm both before the write time and the read
 access are relied on.
 
 The forward junctions also carry current. At ff, 70 C and 0.65 V a written
-row draws 41.1 uA into its WWL p-wells, 35.9 uA into its WL p-wells and
-5.0 uA into its n-well, and the decoder's PNP 10.3 uA (``make forward``,
-schematic). The unselected row beside it draws at most 23 nA.
+row draws 35.7 uA into its WWL p-wells, 32.3 uA into its WL p-wells and
+5.0 uA into its n-well, and the decoder's PNP 8.1 uA (``make forward``,
+schematic). The unselected row beside it draws at most 22 nA.
 
 8. Layout and plot sources
 ==========================
@@ -813,10 +816,12 @@ with the run that shows it.
 * Only the 4 x 4 tile is drawn. The rest of the array and the periphery are
   simulated as schematics with wire loads estimated from the extracted tile,
   so the hold current, power and pattern figures are schematic figures.
-* The lines along the row decoder's height carry 23.5 fF of wire each, the
-  extracted bitline's wire over 16 rows. With it ``power`` gives 12.42 uW
-  and ``power_traffic`` 13.10 uW at tt, against 12 uW (schematic); both rows
-  stand on the pending list.
+* The row decoder is not drawn. Its lines carry wire estimated from the
+  extracted bitline's 1.47 fF a row pitch: 23.5 fF on WLENB and on the WLEN
+  and WWLEN rails along its 16 rows, 4.6 fF on the address lines and feet
+  inside the NAND4 block at its foot, and (k + 1) x 1.47 fF on the select N0
+  of row k. The power rows are met on these estimates, ``power_traffic``
+  with 0.27 uW to spare at tt.
 * The model's least resolvable split is the least split of its sense run
   (0.05 VDD), not a multiple of the amplifier's offset, and its word line is
   taken to fall as late after WLEN as it rises. Neither moves the read access

@@ -33,7 +33,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Capture at h0 with precharge released, word lines from h1
      - ``macro`` in address order at every corner; ``column`` writes row 1,
        row 2 with the complement, reads row 1
-     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error (*CI*). ``column`` on the extracted tile: read access 53.9 ns and write time 24.7 ns at ss with no wrong bit, split 196 mV at SAE (*CI*)
+     - Sequencer captures at h0 and opens the word lines at h1 (checked in Icarus and in d_cosim). ``macro``: met at every corner, no bit error (*CI*). ``column`` on the extracted tile: read access 53.9 ns and write time 25.3 ns at ss with no wrong bit, split 199 mV at SAE (*CI*)
    * - R2
      - Skewed corners at the wrong temperatures, so the worst write and read
        (slow NMOS, cold) were never run
@@ -53,7 +53,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - serious
      - Column bench holds the whole read path and 16 columns of enable load
      - ``read_access`` at ss, with ``split_mv``
-     - Bench built as fixed, with the extracted tile; read access 53.9 ns and write time 24.7 ns at ss with no wrong bit, split 196 mV at SAE (*CI*)
+     - Bench built as fixed, with the extracted tile; read access 53.9 ns and write time 25.3 ns at ss with no wrong bit, split 199 mV at SAE (*CI*)
    * - R5
      - One tile netlist cannot serve both LVS and simulation of the wells
      - serious
@@ -74,7 +74,7 @@ Figures marked *CI* come from the final ``signoff run`` of this release
      - Project model cards scaled to the drawn emitters, no junction
        capacitance
      - ``power`` at tt and ``hold`` at ff with the wells views
-     - Project cards in ``cell10t_wells`` and, for the periphery, in its blocks. ``hold``: met, 0.77 uA at ff; ``power``: met, 11.47 uW at tt with the 1.8 V cells counted (*CI*). The forward-current run is recorded (``make forward``)
+     - Project cards in ``cell10t_wells`` and, for the periphery, in its blocks. ``hold``: met, 0.77 uA at ff; ``power``: met, 11.37 uW at tt with the 1.8 V cells counted (*CI*). The forward-current run is recorded (``make forward``)
    * - R8
      - Array runs could exceed the bench time-out
      - serious
@@ -352,7 +352,7 @@ apart from T1, which came from traffic that the power bench did not run.
        ``column``, sampled at each capture, at SAE plus 5 ns and at the fall
        of PRE_B
      - Fixed: GB now dips to about -0.27 V into its junction, and the
-       highest word line at any sample point is 1.3 mV at ss and 0.8 mV at sf,
+       highest word line at any sample point is 1.2 mV at ss and 0.6 mV at sf,
        0 C (*CI*), against 153 and 169 mV before the clear
    * - E7
      - The write rests on forward body bias beyond the 0.3 V (NMOS) and
@@ -404,19 +404,27 @@ apart from T1, which came from traffic that the power bench did not run.
        is an own row, at least 72 mV
      - ``read_split`` (``iread``, 50 samples) and ``read_split_column``
        (``column``), both at ss and fs
-     - Met: ``read_split`` 159.1 mV at ss and 79.2 mV at fs; ``read_split_column`` 195.9 mV at ss
-       and 119.6 mV at fs (*CI*)
+     - Met: ``read_split`` 159.1 mV at ss and 79.2 mV at fs; ``read_split_column`` 199.0 mV at ss
+       and 121.5 mV at fs (*CI*)
    * - E14
      - The write is slowest at slow PMOS and cold, 29.0 ns on the extracted
        tile at sf, 0 C, where no row looked
      - serious for the margin
      - An own row; the write path is unchanged, for the reason given at E7
      - ``write_time_cold_sf`` on ``column`` at sf, 0 C
-     - Met: 28.5 ns (*CI*)
+     - Met: 29.4 ns (*CI*)
    * - T1
      - A new row every access drew 12.54 uW at tt; each address line swung
        eight NAND4 rows' gates
      - serious
      - NMOS-only NAND4, foot shared by four rows
      - ``power_traffic`` on ``traffic``, tt
-     - Met: 11.73 uW (*CI*); 13.10 uW with decoder wire (pending)
+     - Met: 11.73 uW (*CI*)
+   * - T2
+     - With 23.5 fF on each line along the decoder's height: power 12.42 uW,
+       power_traffic 13.10 uW at tt
+     - not serious
+     - NAND4 block at the decoder's foot, N0 up at VDD level, WLENB clears
+       WWL
+     - ``power``, ``power_traffic``, tt
+     - Met: 11.37 and 11.73 uW (*CI*)

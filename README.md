@@ -18,6 +18,9 @@ the 1.8 V rail from the sequencer's logic, which forms both polarities, and
 the power figures hold for that arrangement. The data and enable lines reach
 the VDD domain through NMOS pairs with 1.8 V on their gates, and the
 decoder's NMOS-only NAND4 takes both polarities of the address directly. The
+16 NAND4 sit in one block at the decoder's foot, so the 1.8 V address lines
+stay short and each row's select runs up to its row at VDD level; of the
+1.8 V lines only WLENB runs the decoder's height. The
 4 x 4 tile of cells is drawn by one gdstk script
 (`layout/tile4x4.py`), passes DRC and LVS, and is simulated extracted in the
 column and tile benches. The datasheet, `doc/datasheet.rst`, gives the pins,
@@ -32,7 +35,7 @@ The macro's blocks and the signals between them are shown below.
 ```
  CLK RST_N CS WE A[3:0] D[15:0]          (1.8 V digital rail)
    |
- +-v---------------------+  A_Q, A_QB, WLENB, WWLENB at 1.8 V
+ +-v---------------------+  A_Q, A_QB, WLENB at 1.8 V
  | seq.sv in d_cosim     |-------------------------------------------+
  | bridges, inv_1 cells  |                                           |
  +-----------+-----------+                                           v
@@ -62,21 +65,21 @@ section 5, in which the column bench simulated the extracted tile and every
 other block its schematic. The tile's configuration ended in SIGNOFF PASS.
 The sram configuration ended in SIGNOFF OPEN, because its own row
 `write_time_body_limited` is missed and stands on `signoff/pending` after
-three recorded attempts (section 4); every other row is met. The pending
-list also names the wire along the row decoder's height, which no schematic
-holds and without which the power rows would be missed (section 4).
+three recorded attempts (section 4); every other row is met. The power rows
+are met with the wire of every line along the row decoder's height in the
+schematic, 23.5 fF a line from the extracted bitline (section 4).
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | pattern_typical, bit errors | 0 | 0 | tt | schematic | `macro` |
 | pattern, bit errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | schematic | `macro` |
-| read_access | at most 60 ns | 53.9 ns, split 196 mV at SAE | ss | extracted tile | `column` |
-| write_time | at most 30 ns | 24.7 ns | ss | extracted tile | `column` |
+| read_access | at most 60 ns | 53.9 ns, split 199 mV at SAE | ss | extracted tile | `column` |
+| write_time | at most 30 ns | 25.3 ns | ss | extracted tile | `column` |
 | hold_current | at most 3 uA | 0.77 uA | ff | schematic | `hold` |
 | hold_snm, least of 50 samples | at least 50 mV | 101.2 mV (fs) | every corner, 0.55 V | schematic | `snm` |
 | sa_offset, sigma of 40 samples | at most 12 mV | 11.1 mV | tt | schematic | `sa` |
-| power, writes and reads alternating at 5 MHz as W0 R1 W1 R0 W2 R3 W3 R2 (0xAAAA, 0x5555) | at most 12 uW | 11.47 uW | tt | schematic | `power` |
-| model_read | at most 15 % | 0.53 to 1.12 %, worst 1.12 % at sf | every corner | model against extracted tile | `model` |
+| power, writes and reads alternating at 5 MHz as W0 R1 W1 R0 W2 R3 W3 R2 (0xAAAA, 0x5555) | at most 12 uW | 11.37 uW | tt | schematic | `power` |
+| model_read | at most 15 % | 0.50 to 1.10 %, worst 1.10 % at sf | every corner | model against extracted tile | `model` |
 | seq_bench, failures | 0 | 0 of 68218 checks | once | logic in Icarus | `seq` |
 | seq_reset, unknown outputs | 0 | 0 of 5040 samples | once | logic in Icarus | `seq` |
 | flow_violations | 0 | 0 | once | routed sequencer | `flow` |
@@ -86,10 +89,10 @@ holds and without which the power rows would be missed (section 4).
 
 The power figures are the VDD rail plus the 1.8 V supply of the `inv_1` cells
 that drive the macro's 1.8 V lines, whose own switching is counted against
-the macro: 10.05 uW on VDD and 1.42 uW on the 1.8 V cells at tt (0.08 uW on
-the address cells, 0.32 uW on the data cells and 1.02 uW on the control
-cells). With a new row at every access the 1.8 V cells take 1.54 uW, of which
-0.22 uW on the address cells. The hold bench prints the 1.8 V cells' current
+the macro: 9.76 uW on VDD and 1.61 uW on the 1.8 V cells at tt (0.10 uW on
+the address cells, 0.23 uW on the data cells and 1.29 uW on the control
+cells). With a new row at every access the 1.8 V cells take 1.81 uW, of which
+0.30 uW on the address cells. The hold bench prints the 1.8 V cells' current
 beside the VDD rail: 0.77 uA on VDD and 0.76 nA on the 1.8 V cells at ff. The sequencer's own power comes from
 its flow: 135.4 uW during accesses and 93.7 uW with CS low and the clock running, at tt and 1.8 V. Its clock costs far more than the macro, so it must be
 stopped while the macro idles (datasheet, sections 6 and 9).
@@ -99,17 +102,17 @@ The design adds rows of its own in `signoff/sram.toml`, listed below.
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | read_split, mean less three sigma of 50 samples on the column's load | at least 50 mV | 159.1 mV (ss), 79.2 mV (fs) | ss, fs | schematic | `iread` |
-| read_split_column, least split at SAE in the column bench | at least 72 mV | 195.9 mV (ss), 119.6 mV (fs) | ss, fs | extracted tile | `column` |
+| read_split_column, least split at SAE in the column bench | at least 72 mV | 199.0 mV (ss), 121.5 mV (fs) | ss, fs | extracted tile | `column` |
 | power_traffic, a new row at every access (W0 R15 W1 R0 ... W15 R14 R15 over the checkerboard), every write flipping its cells and every read but the second flipping Q | at most 12 uW | 11.73 uW | tt | schematic | `traffic` |
 | traffic_read, wrong bits in the traffic run | 0 | 0 | tt | schematic | `traffic` |
 | hold_data, cells lost in the hold run | 0 | 0 | ff | schematic | `hold` |
 | column_read, wrong bits in the column bench | 0 | 0 | ss | extracted tile | `column` |
 | read_access_cold_sf | at most 60 ns | 52.0 ns | sf, 0 C | extracted tile | `column` |
-| write_time_cold_sf | at most 30 ns | 28.5 ns | sf, 0 C | extracted tile | `column` |
+| write_time_cold_sf | at most 30 ns | 29.4 ns | sf, 0 C | extracted tile | `column` |
 | write_time_body_limited, bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) of forward bias | at most 30 ns | missed: 58.1 ns (ss), 68.2 ns (fs); pending | ss, fs, 0 C | schematic | `limited` |
 | column_read_cold_ff, wrong bits | 0 | 0 (read access 41.5 ns) | ff, 0 C | extracted tile | `column` |
-| word_line_left, highest WL or WWL at each capture, at SAE plus 5 ns and at each fall of PRE_B | at most 30 mV | 1.3 mV | ss | extracted tile | `column` |
-| word_line_left_cold_sf | at most 30 mV | 0.8 mV | sf, 0 C | extracted tile | `column` |
+| word_line_left, highest WL or WWL at each capture, at SAE plus 5 ns and at each fall of PRE_B | at most 30 mV | 1.2 mV | ss | extracted tile | `column` |
+| word_line_left_cold_sf | at most 30 mV | 0.6 mV | sf, 0 C | extracted tile | `column` |
 | latch_drift, Q from its rail through long idles | at most 5 mV | 0.55 mV (fs) | every corner | schematic | `latch` |
 | latch_read, wrong reads | 0 | 0 | every corner | schematic | `latch` |
 
@@ -165,9 +168,9 @@ target named, on the commit that its record names, and its record is under
 
 | Record | Target | Result |
 |---|---|---|
-| power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.47 uW, ss 7.99 uW, ff 30.86 uW, sf 11.23 uW, fs 9.10 uW, no bit error (schematic) |
-| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.035, 0.063, 0.094, 0.188, 0.393 and 0.766 uA at 0, 10, 20, 27, 40, 55 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
-| forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 41.1 uA, WL p-wells 35.9 uA, n-well 5.0 uA, decoder PNP 10.3 uA, write-driver p-wells 26.5 uA; read: amplifier p-wells 47.9 uA, WL p-wells 29.8 uA; the unselected row beside it at most 23 nA (schematic) |
+| power at every corner | `make power-record` | VDD plus the 1.8 V cells: tt 11.37 uW, ss 7.99 uW, ff 29.14 uW, sf 11.03 uW, fs 9.04 uW, no bit error (schematic) |
+| hold current at ff, 0.65 V | `make hold-record` | VDD 0.019, 0.035, 0.063, 0.094, 0.188, 0.393 and 0.765 uA at 0, 10, 20, 27, 40, 55 and 70 C, the 1.8 V cells 0.14 to 0.76 nA, no cell lost (schematic) |
+| forward well and bipolar currents, ff, 70 C, 0.65 V | `make forward` | written row: WWL p-wells 35.7 uA, WL p-wells 32.3 uA, n-well 5.0 uA, decoder PNP 8.1 uA, write-driver p-wells 26.6 uA; read: amplifier p-wells 47.9 uA, WL p-wells 27.6 uA; the unselected row beside it at most 22 nA (schematic) |
 | crossings of the ranges | `signoff sim records/crossings.toml ...` | see `doc/crossings.rst` |
 | forward body bias limited to 0.3 V | `tests/whatif/forward_bias_limit.patch` | ss: write 48.4 ns (21.9 ns with the models' bias), read access 57.6 ns, no wrong bit; fs, 0 C: no write completes (schematic) |
 | write with bodies held to 0.3 V (NMOS) and 0.1 V (PMOS) | `signoff sim signoff/sram.toml limited --corner ss,fs` | write 58.1 ns (ss) and 68.2 ns (fs, 0 C), read access 59.0 and 53.1 ns; three sizings that met 30 ns broke the hold SNM at fs or the power row (`doc/records/write_body_limit.txt`, schematic) |
@@ -178,24 +181,33 @@ high-resistance poly), though the split at those corners is above 540 mV. The
 write rests on the forward body bias that the kit's models extrapolate: with
 the bodies held to the range where the models are valid, a write takes
 58.1 ns at ss and 68.2 ns at fs, 0 C, so `write_time_body_limited` is not
-met, and a read at ss takes 59.0 ns against 60 ns. The lines along the row
-decoder's height carry no wire estimate: with 23.5 fF on each, `power` gives
-12.42 uW and `power_traffic` 13.10 uW at tt against 12 uW, so the power rows
-are met only as the decoder's wire stands modelled; the gap is on
-`signoff/pending`.
+met, and a read at ss takes 59.0 ns against 60 ns. The row
+decoder is not drawn, so the wire of its lines is estimated from the
+extracted bitline (23.5 fF on each line along its 16 rows); the power rows
+are met with it, `power_traffic` with 0.27 uW to spare at tt.
 
 ## 5. CPU time
 
 The figures of section 2 come from the whole of `.ci/run` on a clean clone of
-commit f74d503 with an empty HOME, which took 42 minutes (2538 s) of wall
-time on this 8-core machine and exited 0. The spec group of `signoff run
-signoff/sram.toml` took 2058 s and its planted faults 72 s; the spec group of
-`signoff run signoff/tile.toml` took 102 s. The `macro` corners ran side by
-side and took about 30 minutes each, and the `traffic` bench, 33 accesses
-at a step of at most 1 ns, took 19 minutes beside them. The same run on
-commit 5c2bcfe, which moved the lines that the power and traffic decks share
-into one include, took 45 minutes (2697 s), exited 0 and printed the same
-figures in both configurations. Earlier runs are listed below.
+commit 2b3829e with an empty HOME, which took 89 minutes of wall time on this
+8-core machine and exited 0. The spec group of `signoff run
+signoff/sram.toml` took 4147 s and its planted faults 219 s; the spec group
+of `signoff run signoff/tile.toml` took 242 s. The `macro` corners ran side
+by side and took up to 58 minutes each (ff and sf), against the 60 minutes
+then allowed, so the macro bench now has 90; the `traffic` bench ran after
+them. `make forward` shared the cores for 6 minutes near the start of the
+spec group, and `make power-record` and `make hold-record` for its last 20
+minutes, so the later benches ran slower than alone. Why the macro corners
+took about twice as long as on f74d503 was not looked into. The commits
+after 2b3829e change a comment in `cells/rowdec.sp`, the documents, records
+and plots, and the macro bench's time-out; CI was not run again on them.
+Earlier runs are listed below.
+
+The whole of `.ci/run` on a clean clone of commit f74d503 took 42 minutes
+(2538 s), with 2058 s in the spec group of the sram configuration, the
+`macro` corners about 30 minutes each and the `traffic` bench 19 minutes
+beside them. The same run on commit 5c2bcfe took 45 minutes (2697 s) and
+printed the same figures in both configurations.
 
 The whole of `.ci/run` on a clean clone of commit e39794c took 35 minutes
 (2082 s), with 1660 s in the spec group of the sram configuration, 67 s in
