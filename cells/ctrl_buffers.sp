@@ -37,7 +37,7 @@ XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 * their forward-biased p-wells), WDEN less.
 
 .subckt ctrl_buffers_enable IN INB OUT VDD VSS
-XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: SAE at 50 % 0.86 ns after h3 at ss in the column bench (bridge included)
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: SAE at 50 % 0.94 ns after h3 at ss in the column bench (bridge included)
 XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: 1.8 V gate; the old LVT pull-down with a VDD gate needed 64/0.35 and still took 12 ns
 .ends ctrl_buffers_enable
 
@@ -49,7 +49,7 @@ XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 * current.
 
 .subckt ctrl_buffers_rail IN INB OUT VDD VSS
-XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: WL at 90 % 8.9 ns after h1 at ss (column bench), 0.18 uW under 8/0.15 at tt (power bench)
+XNU VDD IN  OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 4/0.15: WL at 90 % 10.0 ns after h1 at ss (column bench), 0.18 uW under 8/0.15 at tt (power bench)
 XND OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 2/0.15: 1.8 V gate; XNWC and XNWR clear the word lines, so the rail need not carry them down. At 4/0.15 here and in the precharge enable the 1.8 V cells drew 0.17 uW more at tt (power bench)
 .ends ctrl_buffers_rail
 

@@ -76,7 +76,7 @@ XNW WL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58
 XNWC WL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ 0.42/0.15, 1.8 V gate: WL under 2 mV 5 ns after SAE at ss (column bench), for 0.15 uW more on the 1.8 V cells at tt
 XPWW WWL GB WWLEN GB sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58      $ DT 14/0.35: WWL of 16 cells is about 290 fF; write 29.4 ns at sf, 0 C (column bench), over 30 ns at 10/0.35; own source in this row's GB n-well
 XNWW WWL GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58         $ 4/0.35: as XNW
-XNWR WWL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write; in a read WWL rests at 0 V behind XPWW with the WWLEN rail at 0 V
+XNWR WWL WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.42/0.15, 1.8 V gate: clears WWL after a write; in a read WWL rests behind XPWW on the WWLEN rail at 0 V, every word line under 1.2 mV at SAE plus 5 ns at ss (column bench)
 
 * Row n-well
 * XNWB is a DTMOS in the row's WWL p-well, as MN1 to MN4 of the cell. WWL
